@@ -1,0 +1,18 @@
+whole macro woken, then powered down with every clock running
+
+.param fs=10k flp=10k fhp=400
+.param tpd=20u tpdoff=1.02m calen=1
+.param c0=5p dc0=0 tstep=1 dstep=0
+.include benches/harness.inc
+
+.control
+tran 0.25u 1.82m
+let supply = -i(vsup)
+meas tran awake_ua avg supply from=0.8m to=1m
+let awake = awake_ua * 1e6
+echo "awake_ua = $&awake"
+meas tran asleep avg supply from=1.32m to=1.82m
+let asleep_na = asleep * 1e9
+echo "supply_na = $&asleep_na"
+.endc
+.end

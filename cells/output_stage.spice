@@ -1,0 +1,104 @@
+* Sample-and-hold and V-to-I in one loop, with the x4 output mirror
+
+.subckt output_stage in iout vref vcm ib s1 s1b s2 s2b pd pdb vdd vss
+xcore in iout vref vcm ib s1 s1b s2 s2b pd pdb vdd vss x x output_stage_core
+.ends output_stage
+
+* The hold OTA's input (xg) is a port of its own so that the loop-gain bench can break
+* the loop there. output_stage ties it to the summing node x.
+.subckt output_stage_core in iout vref vcm ib s1 s1b s2 s2b pd pdb vdd vss x xg
+
+* HOLD OTA
+* The pass device inverts, so the feedback from n returns to the non-inverting input.
+xota p xg vcm ib pd pdb vdd vss ota ktail=2 ksrc=2 win=1 lin=16
+
+* PASS DEVICE, CASCODE AND RESISTOR
+xmp   pc p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpc  n vbc pc vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr    n vss vss sky130_fd_pr__res_high_po w=0.35 l=1204
+
+* OUTPUT MIRROR X4
+xmm   mc p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmmc  iout vbc mc vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* COMPENSATION
+xcc   p n sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
+
+* CASCODE BIAS
+xmb   vbc ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmd   vbc vbc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* HOLD CAPACITORS
+* Unit 125 fF. Cs = Cf = 4 units set unity gain. Cv (2 units) adds vref/2 at n.
+* The damping capacitor (4 units) samples n against vss and returns it to x, three of
+* its units swinging their bottom plates from vss to vdd. That removes exactly
+* 1.5 Cf vcm, so the switched charge is taken from vdd, vss and vref and not from
+* the vcm ladder, whose 2.25 MOhm cannot restore it within a phase.
+xcf1 x n sky130_fd_pr__cap_mim_m3_1 w=7.756 l=7.756
+xcf2 x n sky130_fd_pr__cap_mim_m3_1 w=7.756 l=7.756
+xcf3 x n sky130_fd_pr__cap_mim_m3_1 w=7.756 l=7.756
+xcf4 x n sky130_fd_pr__cap_mim_m3_1 w=7.756 l=7.756
+xcs1 y cs_b sky130_fd_pr__cap_mim_m3_1 w=7.756 l=7.756
+xcs2 y cs_b sky130_fd_pr__cap_mim_m3_1 w=7.756 l=7.756
+xcs3 y cs_b sky130_fd_pr__cap_mim_m3_1 w=7.756 l=7.756
+xcs4 y cs_b sky130_fd_pr__cap_mim_m3_1 w=7.756 l=7.756
+xcv1 cv_a cv_b sky130_fd_pr__cap_mim_m3_1 w=7.756 l=7.756
+xcv2 cv_a cv_b sky130_fd_pr__cap_mim_m3_1 w=7.756 l=7.756
+xcd1 cd_a cd_b sky130_fd_pr__cap_mim_m3_1 w=7.756 l=7.756
+xcd2 cd_a cd_b sky130_fd_pr__cap_mim_m3_1 w=7.756 l=7.756
+xcd3 cd_a cd_b sky130_fd_pr__cap_mim_m3_1 w=7.756 l=7.756
+xcd4 cd_a vss sky130_fd_pr__cap_mim_m3_1 w=7.756 l=7.756
+* Cx (10 units) from x to vcm keeps the feedback factor in s1 near that of s2. With Cf
+* alone the sample phase had 18 degrees of margin at 0.1 uA.
+xcx1 x vcm sky130_fd_pr__cap_mim_m3_1 w=7.756 l=7.756
+xcx2 x vcm sky130_fd_pr__cap_mim_m3_1 w=7.756 l=7.756
+xcx3 x vcm sky130_fd_pr__cap_mim_m3_1 w=7.756 l=7.756
+xcx4 x vcm sky130_fd_pr__cap_mim_m3_1 w=7.756 l=7.756
+xcx5 x vcm sky130_fd_pr__cap_mim_m3_1 w=7.756 l=7.756
+xcx6 x vcm sky130_fd_pr__cap_mim_m3_1 w=7.756 l=7.756
+xcx7 x vcm sky130_fd_pr__cap_mim_m3_1 w=7.756 l=7.756
+xcx8 x vcm sky130_fd_pr__cap_mim_m3_1 w=7.756 l=7.756
+xcx9 x vcm sky130_fd_pr__cap_mim_m3_1 w=7.756 l=7.756
+xcx10 x vcm sky130_fd_pr__cap_mim_m3_1 w=7.756 l=7.756
+
+* SAMPLE IN S1
+xa1n  y s1 vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xa1p  y s1b vcm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xa2n  cs_b s1 in vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xa2p  cs_b s1b in vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xa3n  cv_a s1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xa4n  cv_b s1 vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xa5n  cd_a s1 n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xa6n  cd_b s1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* UPDATE IN S2
+xb1n  y s2 x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xb1p  y s2b x vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xb2n  cs_b s2 vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xb2p  cs_b s2b vcm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xb3n  cv_a s2 x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xb3p  cv_a s2b x vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xb4n  cv_b s2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xb5n  cd_a s2 x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xb5p  cd_a s2b x vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xb6p  cd_b s2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* POWER-DOWN
+* p and vbc go to vdd, so the pass device, the mirror and both cascodes are off.
+xq1   p pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xq2   vbc pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* WIRE LOAD
+cw1 p vss 10f
+cw2 n vss 20f
+cw3 pc vss 3f
+cw4 mc vss 5f
+cw5 vbc vss 5f
+cw6 x vss 5f
+cw7 y vss 3f
+cw8 cs_b vss 3f
+cw9 cv_a vss 3f
+cw10 cv_b vss 3f
+cw11 cd_a vss 3f
+cw12 cd_b vss 3f
+.ends output_stage_core

@@ -1,0 +1,77 @@
+"""Output current figures of the whole macro: incremental gain, rest current, supply current.
+
+iout changes when the hold updates in s2, so it is read at the end of s1 of a cycle, the
+moment before clk_s falls. Cycles count from the clk_s rising edge at first_edge.
+"""
+
+import argparse
+import sys
+
+import numpy as np
+
+from . import MeasureError
+from .sampling import at, first_rise
+from .spicedata import read_wrdata
+
+
+def end_of_s1(first_edge, period, moment):
+    """The end of s1 in the last cycle that starts at or before moment."""
+    cycles = np.floor((moment - first_edge) / period + 1e-9)
+    return first_edge + cycles * period + 0.49 * period
+
+
+def incremental_gain(time, iout, first_edge, period, step_at, step_ff, cycles=100):
+    """nA per fF from the cycle before the step to `cycles` sensor cycles after it."""
+    if step_ff == 0:
+        raise MeasureError("the step of capacitance is zero")
+    before = at(time, iout, end_of_s1(first_edge, period, step_at - period))
+    after = at(time, iout, end_of_s1(first_edge, period, step_at + cycles * period))
+    return (after - before) * 1e9 / step_ff, before
+
+
+def average(time, value, start, stop):
+    time = np.asarray(time, dtype=float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"the window {start:.6g} to {stop:.6g} s is not inside the run")
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 3:
+        raise MeasureError("fewer than three time points in the window")
+    # trapezoids on the points inside, plus the window's own ends
+    points = np.concatenate([[start], time[inside], [stop]])
+    values = np.interp(points, time, np.asarray(value, dtype=float))
+    return float(np.trapezoid(values, points) / (stop - start))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="chain figures from a wrdata file of iout, supply current and ready")
+    parser.add_argument("file")
+    parser.add_argument("--vectors", default="iout,supply,ready")
+    parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--first-edge", type=float, required=True, help="a clk_s rising edge, s")
+    parser.add_argument("--period", type=float, default=100e-6)
+    parser.add_argument("--step", action="append", default=[], metavar="AT:FF", help="time of a step and its size in fF")
+    parser.add_argument("--supply-window", help="START:STOP in s, for supply_ua")
+    parser.add_argument("--ready-after", type=float, help="print iout when ready rises after this time")
+    options = parser.parse_args(argv)
+    names = options.vectors.split(",")
+    data = read_wrdata(options.file, names)
+    time = data["x"]
+    for step in options.step:
+        step_at, step_ff = map(float, step.split(":"))
+        gain, before = incremental_gain(time, data["iout"], options.first_edge, options.period, step_at, step_ff)
+        print(f"gain_na_per_ff = {gain:.4g}")
+        print(f"rest_ua = {before * 1e6:.4g}")
+    if options.supply_window:
+        start, stop = map(float, options.supply_window.split(":"))
+        print(f"supply_ua = {average(time, data['supply'], start, stop) * 1e6:.4g}")
+    if options.ready_after is not None:
+        moment = first_rise(time, data["ready"], options.vdd / 2, after=options.ready_after)
+        print(f"ready_ms = {moment * 1e3:.4g}")
+        print(f"iout_at_ready_ua = {at(time, data['iout'], moment) * 1e6:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, ValueError, KeyError) as error:
+        sys.exit(f"chain: {error}")

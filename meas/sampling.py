@@ -1,0 +1,26 @@
+"""Values of a switched-capacitor waveform taken at one point of each sensor cycle."""
+
+import numpy as np
+
+from . import MeasureError
+
+
+def at(time, value, moment):
+    """The value at one moment, by linear interpolation, inside the run."""
+    time = np.asarray(time, dtype=float)
+    if not time[0] <= moment <= time[-1]:
+        raise MeasureError(f"{moment:.6g} s lies outside the run ({time[0]:.6g} to {time[-1]:.6g} s)")
+    return float(np.interp(moment, time, np.asarray(value, dtype=float)))
+
+
+def first_rise(time, value, threshold, after=0.0):
+    """The first time after `after` that value crosses threshold upwards."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    above = value > threshold
+    candidates = np.nonzero(~above[:-1] & above[1:] & (time[1:] > after))[0]
+    if candidates.size == 0:
+        raise MeasureError(f"the waveform never rises through {threshold:g} after {after:.6g} s")
+    index = candidates[0]
+    share = (threshold - value[index]) / (value[index + 1] - value[index])
+    return float(time[index] + share * (time[index + 1] - time[index]))
