@@ -1,16 +1,10 @@
 * Sample-and-hold and V-to-I in one loop, with the x4 output mirror
 
 .subckt output_stage in iout vref vcm ib s1 s1b s2 s2b pd pdb vdd vss
-xcore in iout vref vcm ib s1 s1b s2 s2b pd pdb vdd vss x x output_stage_core
-.ends output_stage
-
-* The hold OTA's input (xg) is a port of its own so that the loop-gain bench can break
-* the loop there. output_stage ties it to the summing node x.
-.subckt output_stage_core in iout vref vcm ib s1 s1b s2 s2b pd pdb vdd vss x xg
 
 * HOLD OTA
 * The pass device inverts, so the feedback from n returns to the non-inverting input.
-xota p xg vcm ib pd pdb vdd vss ota ktail=2 ksrc=2 win=1 lin=16
+xota p x vcm ib pd pdb vdd vss ota ktail=2 ksrc=2 win=1 lin=16
 
 * PASS DEVICE, CASCODE AND RESISTOR
 xmp   pc p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -101,4 +95,4 @@ cw9 cv_a vss 3f
 cw10 cv_b vss 3f
 cw11 cd_a vss 3f
 cw12 cd_b vss 3f
-.ends output_stage_core
+.ends output_stage

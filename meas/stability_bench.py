@@ -6,6 +6,8 @@ and a series source (DC 0, AC 1) joins it to the net it had. A very large induct
 node of the loop (the OTA output, or node N of the V-to-I) to the broken input, in series
 with a DC shift, closes the loop for the operating point alone and sets where it sits, where
 the phase's own network has no DC path (dc_from names that node, "out" for the OTA output).
+The loop gain is the return ratio of the OTA's differential input, so a path from the output
+back to the other input (through capacitors on vcm) is counted with its own sign.
 """
 
 import argparse
@@ -39,7 +41,10 @@ def broken_cell(netlist, cell, instance, port, dc_from, dc_shift):
     nets = words[1:1 + len(OTA_PORTS)]
     if len(nets) != len(OTA_PORTS) or not re.fullmatch(r"(?i)ota", words[1 + len(OTA_PORTS)]):
         raise MeasureError(f"{instance} in {cell} is not an instance of ota with {len(OTA_PORTS)} ports")
+    if port not in ("inp", "inn"):
+        raise MeasureError(f"the loop is broken at inp or inn, not {port}")
     returned = nets[OTA_PORTS.index(port)]
+    other = nets[OTA_PORTS.index("inn" if port == "inp" else "inp")]
     nets[OTA_PORTS.index(port)] = "brk_in"
     body[found[0]] = " ".join([words[0], *nets, *words[1 + len(OTA_PORTS):]])
     header = body[0].split()
@@ -49,31 +54,52 @@ def broken_cell(netlist, cell, instance, port, dc_from, dc_shift):
     if dc_from:
         source = nets[0] if dc_from == "out" else dc_from
         body[-1:-1] = [f"lbrk {source} brk_dc 1e12", f"vbrk_dc brk_in brk_dc dc {dc_shift}"]
-    return "\n".join(lines[:end + 1] + body + lines[end + 1:]), returned
+    return "\n".join(lines[:end + 1] + body + lines[end + 1:]), returned, other
+
+
+def subckt_ports(netlist, cell):
+    """The port nets of cell's .subckt, without its parameters."""
+    for line in logical_lines(netlist):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
+            return [word for word in words[2:] if "=" not in word]
+    raise MeasureError(f"the netlist has no .subckt {cell}")
 
 
 def run_case(case, header, netlist, folder, sweep):
     name = case["name"]
-    text, returned = broken_cell(netlist, case["cell"], case["ota"], case["input"], case.get("dc_from"), case.get("dc_shift", "0"))
+    text, returned, other = broken_cell(netlist, case["cell"], case["ota"], case["input"], case.get("dc_from"), case.get("dc_shift", "0"))
     circuit = case["circuit"].replace(f" {case['cell']}\n", f" {case['cell']}_brk\n")
     if f"{case['cell']}_brk" not in circuit:
         raise MeasureError(f"{name}: its circuit must end the DUT's line with the cell name {case['cell']}")
-    instance = circuit.split(f" {case['cell']}_brk")[0].split("\n")[-1].split()[0]
+    dut = circuit.split(f" {case['cell']}_brk")[0].split("\n")[-1].split()
+    instance = dut[0]
+    ports = [word.lower() for word in subckt_ports(text, f"{case['cell']}_brk")]
+
+    # A port net keeps the outer name after flattening, so it is probed outside the instance.
+    def probe(net):
+        if net.lower() in ports:
+            return f"v({dut[1 + ports.index(net.lower())]})"
+        return f"v({instance}.{net})"
+
     (folder / f"{name}.cells.spice").write_text(text)
     data = folder / f"{name}.txt"
     data.unlink(missing_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join([
         f"loop {name}", f'.include "{header}"', f'.include "{folder / (name + ".cells.spice")}"', circuit,
-        ".control", f"ac dec {sweep}", f"wrdata {data} v({instance}.{returned}) v({instance}.brk_in)", ".endc", ".end", ""]))
+        ".control", f"ac dec {sweep}", f"wrdata {data} {probe(returned)} v({instance}.brk_in) {probe(other)}", ".endc", ".end", ""]))
     log = folder / f"{name}.log"
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT, cwd=folder)
     text = log.read_text(errors="replace")
     if done.returncode or re.search(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|singular matrix", text):
         raise MeasureError(f"{name}: ngspice failed, see {log}")
-    columns = read_wrdata(data, ["return", "inject"], complex_values=True)
-    return phase_margin(columns["x"], loop_gain(columns["return"], columns["inject"]))
+    columns = read_wrdata(data, ["return", "inject", "other"], complex_values=True)
+    if abs(columns["return"][0]) <= abs(columns["other"][0]):
+        raise MeasureError(f"{name}: the feedback returns to the OTA's other input, so the loop is broken at the wrong one")
+    gain = loop_gain(columns["return"] - columns["other"], columns["inject"] - columns["other"])
+    return phase_margin(columns["x"], gain)
 
 
 def main(argv=None):

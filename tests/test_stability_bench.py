@@ -26,6 +26,18 @@ e3 n3 0 0 out 1
 rfb n3 fb 1m
 .ends inverted
 
+.subckt ported out fb ref vss
+xamp out ref fb ib pd pdb vdd vss ota
+rfb out fb 1m
+.ends ported
+
+.subckt shared out ref vss
+xamp out mid fb ib pd pdb vdd vss ota
+rfb out fb 1m
+rtop out mid 1k
+rbottom mid ref 1k
+.ends shared
+
 .subckt halved out ref vss
 xamp out ref fb ib pd pdb vdd vss ota
 cfb out fb 1p
@@ -90,6 +102,39 @@ def test_known_loops_in_both_polarities(tmp_path, capsys):
     # half the feedback, so clearly more margin
     assert halved == pytest.approx(exact(0.5), abs=0.5)
     assert halved > follower + 10
+
+
+def test_feedback_returning_to_a_port(tmp_path, capsys):
+    ported = """
+[[loop]]
+name = "ported"
+cell = "ported"
+ota = "xamp"
+input = "inn"
+circuit = \"\"\"
+vref ref 0 0.9
+xdut out back ref 0 ported
+\"\"\"
+"""
+    (margin,) = run(tmp_path, ported, capsys)
+    assert margin == pytest.approx(exact(1.0), abs=0.5)
+
+
+def test_output_fed_back_to_both_inputs(tmp_path, capsys):
+    # Half the output returns to the non-inverting input, so the net loop gain is halved.
+    shared = """
+[[loop]]
+name = "shared"
+cell = "shared"
+ota = "xamp"
+input = "inn"
+circuit = \"\"\"
+vref ref 0 0.9
+xdut out ref 0 shared
+\"\"\"
+"""
+    (margin,) = run(tmp_path, shared, capsys)
+    assert margin == pytest.approx(exact(0.5), abs=0.5)
 
 
 def test_break_at_the_wrong_input(tmp_path, capsys):

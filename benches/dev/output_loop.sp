@@ -1,4 +1,4 @@
-Output loop gain in both hold phases
+Output loop operating points and closed-loop peaking in both hold phases
 
 .param nset=0.3 sample=0
 
@@ -23,93 +23,105 @@ rref vrefs vref 1k
 vin ins 0 {vdd/2}
 rin ins in 10k
 
-* LOOP BROKEN AT THE NON-INVERTING INPUT
-* The loop is closed at DC through a huge inductor from n, shifted so that x sits at
-* vcm when n is at nset. The library provides output_stage_core through its parent
-* cell, so one parent instance is parked, powered down, beside it.
-xdut in iout vref vcm ibos s1 s1b s2 s2b pd pdb vddo 0 xa xg output_stage_core
-vbrk xg xa dc 0 ac 1
-vsh nsh xdut.n dc {vdd/2-nset}
-lfb nsh xa 1e12
+* DEVICE AND STIMULATOR INPUT
+xdut in iout vref vcm ibos s1 s1b s2 s2b pd pdb vddo 0 output_stage
 vload iout d 0
 xload d d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpark in 0 vref vcm 0 s1 s1b s2 s2b vdd 0 vddo 0 output_stage
+
+* DC PATH AND TEST CURRENT AT THE SUMMING NODE
+* Neither phase gives x a DC path, so a huge inductor from n, shifted so that x sits at
+* vcm when n is at nset, sets the operating point. Below the crossover the test current
+* flows through Cf (500 fF), so f |v(n)| is flat there and its rise near the crossover
+* is the closed-loop peaking. The loop gain itself is in the stability bench.
+vsh nsh xdut.n dc {vdd/2-nset}
+lfb nsh xdut.x 1e12
+iinj 0 xdut.x dc 0 ac 1
 
 .control
-save v(xa) v(xg) i(vload)
-* IOUT LOW
+save v(xdut.n) i(vload)
+
+* S2, IOUT LOW
+alterparam sample=0
 alterparam nset=0.03
 reset
 op
-let iout_low_ua = i(vload)*1e6
-print iout_low_ua
+let iout_s2_low_ua = i(vload)*1e6
+print iout_s2_low_ua
 ac dec 40 10 100meg
-let t = -v(xa)/v(xg)
-let m = mag(t)
-let pm = 180 + ph(t)*180/pi
-meas ac crossover_low_hz when m=1 fall=last
-meas ac pm_low_deg find pm when m=1 fall=last
+let z = mag(v(xdut.n))*frequency
+meas ac z_flat_s2_low find z at=100
+meas ac z_peak_s2_low max z
+let peak_s2_low_db = 20*log10(z_peak_s2_low/z_flat_s2_low)
+print peak_s2_low_db
 
-* IOUT REST
+* S2, IOUT REST
+alterparam sample=0
 alterparam nset=0.3
 reset
 op
-let iout_rest_ua = i(vload)*1e6
-print iout_rest_ua
+let iout_s2_rest_ua = i(vload)*1e6
+print iout_s2_rest_ua
 ac dec 40 10 100meg
-let t = -v(xa)/v(xg)
-let m = mag(t)
-let pm = 180 + ph(t)*180/pi
-meas ac crossover_rest_hz when m=1 fall=last
-meas ac pm_rest_deg find pm when m=1 fall=last
+let z = mag(v(xdut.n))*frequency
+meas ac z_flat_s2_rest find z at=100
+meas ac z_peak_s2_rest max z
+let peak_s2_rest_db = 20*log10(z_peak_s2_rest/z_flat_s2_rest)
+print peak_s2_rest_db
 
-* IOUT HIGH
+* S2, IOUT HIGH
+alterparam sample=0
 alterparam nset=0.6
 reset
 op
-let iout_high_ua = i(vload)*1e6
-print iout_high_ua
+let iout_s2_high_ua = i(vload)*1e6
+print iout_s2_high_ua
 ac dec 40 10 100meg
-let t = -v(xa)/v(xg)
-let m = mag(t)
-let pm = 180 + ph(t)*180/pi
-meas ac crossover_high_hz when m=1 fall=last
-meas ac pm_high_deg find pm when m=1 fall=last
+let z = mag(v(xdut.n))*frequency
+meas ac z_flat_s2_high find z at=100
+meas ac z_peak_s2_high max z
+let peak_s2_high_db = 20*log10(z_peak_s2_high/z_flat_s2_high)
+print peak_s2_high_db
 
-* SAMPLE PHASE, IOUT LOW
+* S1, IOUT LOW
 alterparam sample=1
 alterparam nset=0.03
 reset
 op
+let iout_s1_low_ua = i(vload)*1e6
+print iout_s1_low_ua
 ac dec 40 10 100meg
-let t = -v(xa)/v(xg)
-let m = mag(t)
-let pm = 180 + ph(t)*180/pi
-meas ac crossover_s1_low_hz when m=1 fall=last
-meas ac pm_s1_low_deg find pm when m=1 fall=last
+let z = mag(v(xdut.n))*frequency
+meas ac z_flat_s1_low find z at=100
+meas ac z_peak_s1_low max z
+let peak_s1_low_db = 20*log10(z_peak_s1_low/z_flat_s1_low)
+print peak_s1_low_db
 
-* SAMPLE PHASE, IOUT REST
+* S1, IOUT REST
 alterparam sample=1
 alterparam nset=0.3
 reset
 op
+let iout_s1_rest_ua = i(vload)*1e6
+print iout_s1_rest_ua
 ac dec 40 10 100meg
-let t = -v(xa)/v(xg)
-let m = mag(t)
-let pm = 180 + ph(t)*180/pi
-meas ac crossover_s1_rest_hz when m=1 fall=last
-meas ac pm_s1_rest_deg find pm when m=1 fall=last
+let z = mag(v(xdut.n))*frequency
+meas ac z_flat_s1_rest find z at=100
+meas ac z_peak_s1_rest max z
+let peak_s1_rest_db = 20*log10(z_peak_s1_rest/z_flat_s1_rest)
+print peak_s1_rest_db
 
-* SAMPLE PHASE, IOUT HIGH
+* S1, IOUT HIGH
 alterparam sample=1
 alterparam nset=0.6
 reset
 op
+let iout_s1_high_ua = i(vload)*1e6
+print iout_s1_high_ua
 ac dec 40 10 100meg
-let t = -v(xa)/v(xg)
-let m = mag(t)
-let pm = 180 + ph(t)*180/pi
-meas ac crossover_s1_high_hz when m=1 fall=last
-meas ac pm_s1_high_deg find pm when m=1 fall=last
+let z = mag(v(xdut.n))*frequency
+meas ac z_flat_s1_high find z at=100
+meas ac z_peak_s1_high max z
+let peak_s1_high_db = 20*log10(z_peak_s1_high/z_flat_s1_high)
+print peak_s1_high_db
 .endc
 .end

@@ -54,7 +54,7 @@ xcomp in icomp vref vcm2 ibcomp s1 s1b s2 s2b pd pdb vddc 0 output_stage
 vcomp icomp 0 {vdd-0.5}
 
 .control
-save i(vload) i(vcomp) i(vdut) v(xdut.xcore.n) v(vcm)
+save i(vload) i(vcomp) i(vdut) v(xdut.n) v(vcm)
 tran 100n 6.5m 0 1u
 meas tran i_m300 avg i(vload) from=1.85m to=1.95m
 meas tran i_m150 avg i(vload) from=2.85m to=2.95m
@@ -62,7 +62,7 @@ meas tran i_0 avg i(vload) from=3.85m to=3.95m
 meas tran i_p150 avg i(vload) from=4.85m to=4.95m
 meas tran i_p300 avg i(vload) from=5.85m to=5.95m
 meas tran c_p300 avg i(vcomp) from=5.85m to=5.95m
-meas tran n_0 avg v(xdut.xcore.n) from=3.85m to=3.95m
+meas tran n_0 avg v(xdut.n) from=3.85m to=3.95m
 meas tran idd_0 avg i(vdut) from=3.85m to=3.95m
 meas tran i_pd avg i(vload) from=6.3m to=6.5m
 meas tran idd_pd avg i(vdut) from=6.3m to=6.5m
