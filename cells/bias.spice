@@ -29,22 +29,27 @@ xmo3  ib_lp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=2 ad=0.58 as=0.58 pd=
 xmo4  ib_hp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmo5  ib_os vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* VCM LADDER
-* 2 x 4.5 MOhm, gated at both ends, with 5 pF of MIM to carry the switched-capacitor charge.
+* VCM LADDER AND BUFFER
+* Every stage returns its switched charge through vcm, so the 2 x 4.5 MOhm ladder only sets the
+* level and a follower drives the node, with 5 pF of MIM on its output.
 xmh   lt pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrt   lt vcm vss sky130_fd_pr__res_high_po w=0.35 l=4850
-xrb   vcm lb vss sky130_fd_pr__res_high_po w=0.35 l=4850
+xrt   lt vmid vss sky130_fd_pr__res_high_po w=0.35 l=4850
+xrb   vmid lb vss sky130_fd_pr__res_high_po w=0.35 l=4850
 xmf   lb pdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcm   vmid vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xmo6  ib_vcm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbuf  vcm vmid vcm ib_vcm pd pdb vdd vss ota
 xcv   vcm vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * POWER-DOWN
 xmq1  vbn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmq2  vbp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmq3  vcm pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmq3  vmid pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * WIRE LOAD
 cw1 vbn vss 5f
 cw2 vbp vss 10f
 cw3 ns vss 3f
 cw4 kick vss 2f
+cw5 vmid vss 3f
 .ends bias

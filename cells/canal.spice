@@ -1,4 +1,5 @@
 * Semicircular-canal processor, top level
+.include cells/control.spice
 
 .subckt canal vdd vss vref clk_s clk_lp clk_hp pd cal_en plate_p plate_n com iout ready
 
@@ -22,4 +23,6 @@ xhp lp_out hp_out vcm ib_hp hc hcb hd hdb rh rhb pdi pdib vdd vss highpass
 xos hp_out iout vref vcm ib_os s1 s1b s2 s2b pdi pdib vdd vss output_stage
 
 * CONTROL (cosimulated)
+xctl ctl_clk ctl_rst ctl_cal_en ctl_clk_hp cmp d_ready d_exc d_cal d_rst_lp d_rst_hp d_cr
++ d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 control
 .ends canal

@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They read the
+specification and the plan, worked concrete cases through it by hand and against the kit's model
+files, and reported only faults that they could show. A second reading of the plan later added three
+cases (rows 12 to 14). Each row gives the failing case, how much it matters, what was changed, and the
+testbench or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 12 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The hold OTA sank the V-to-I resistor's current. Its closed-loop output resistance
+       (about 0.5 MOhm at 7 uS) sat in series with R = 1.2 MOhm, so the gain came out about 30 % low,
+       and at +400 fF the OTA had to sink its whole tail.
+     - gain rows and model agreement missed
+     - The hold and the V-to-I share one loop in output_stage. The OTA drives the pass device, the
+       hold's feedback capacitors return from node N, and no OTA output carries R's current.
+     - step (+200 fF and +400 fF, every corner), chain (tt)
+   * - 2
+     - The V-to-I loop had two high-impedance poles, the pass gate and node N, and about 10 degrees of
+       margin. Crossover rises with iout because the pass device's gm does.
+     - phase margin, oscillation
+     - Miller compensation from the pass gate to N.
+     - stability, output_stage at iout of 0.1, 1 and 2 uA
+   * - 3
+     - A loop broken at the OTA's inverting input puts the series source outside the V-to-I loop,
+       whose feedback returns to the non-inverting input through the inverting pass device.
+     - margin missed unnoticed
+     - Every loop is broken at the input to which its feedback returns.
+     - stability; its measurement passes known-answer tests closed through either input
+       (tests/test_loop.py, tests/test_stability_bench.py)
+   * - 4
+     - A closing compare cannot pick the nearer code, because after bit 0 the SAR already knows the
+       sign at both neighbouring codes. The residual spans a whole LSB.
+     - residual offset margin, stretch row
+     - A half-unit capacitor is driven in antiphase while the search runs, so the search rounds to the
+       nearest code. The closing compare is dropped.
+     - calibration (10 mismatch samples at each corner)
+   * - 5
+     - The untrimmed gain window was empty with CFB built of ten plates, because the plates' width bias
+       moves the gain the same way as R at ff_hot.
+     - gain_untrimmed missed at a corner
+     - CFB is one MIM plate. R is tuned last, to land tt between 2.36 and 2.41 nA/fF at the sample
+       point.
+     - step at every corner
+   * - 6
+     - Leakage into the high-pass summing node is multiplied by the 1/(f Cr) bleed, about 240 nA of iout
+       at 70 C for 20 fA, and a 15 ms run cannot show it.
+     - wrong rest current at 70 C on silicon
+     - Cr of at least 25 fF, switch junctions on the node balanced between n+ and p+, and the offset
+       estimated from a DC operating point.
+     - doc/highpass-leakage.md (37 C and 70 C)
+   * - 7
+     - After wake-up the hold was written only at the first clk_hp tick, so for up to 24 ms after ready
+       the stimulator got any current between 0 and 2 uA.
+     - function broken at every wake-up
+     - The hold refreshes every sensor cycle (see also row 13). iout is off in power-down.
+     - chain prints iout when ready rises
+   * - 8
+     - Comparator kickback dips the gain stage's output about 100 mV and vcm about 8 mV, which can
+       become twice the comparator's share of the offset budget.
+     - residual offset likely missed
+     - Both comparator inputs see matched impedances at the strobe.
+     - calibration
+   * - 9
+     - With truncation the residual budget was 17 to 18.5 fF at ss_cold, not 12 fF.
+     - margin
+     - With row 4, 4.3 + 3.3 + 3 + 1.8 = 12.4 fF.
+     - calibration
+   * - 10
+     - Six bits of MIM cannot hold LSB at most 8 fF at the high-capacitance corner and reach 200 fF at
+       the low one, since MIM moves about +23 % and -20 % against the off-chip sensor.
+     - stated design value unreachable at process corners
+     - The trim rows bind at typical process over supply and temperature. Stretch rows print the
+       process corners.
+     - trim (tt at 1.62 and 1.98 V, 0 and 70 C), trim_lsb_corners, trim_range_corners
+   * - 11
+     - R times CFB spreads the untrimmed gain by x0.80 to x1.29 at the corners and about x0.77 to x1.35
+       at the passive crossings.
+     - crossings miss gain_untrimmed
+     - No fix inside the specification's blocks. Centring (row 5) meets the corners.
+     - step; the crossings are run once outside CI and listed where they miss
+   * - 12
+     - At iout = 0.1 uA (dC = -360 fF) the pass device's gm is a tenth of its value at rest, and with
+       beta gm1 = 2 uS the output loop's margin falls to about -21 degrees while the bench looked only at
+       1 and 2 uA.
+     - oscillation at low output current
+     - The output loop is judged at 0.1 uA too, and its OTA is sized so that beta gm1 stays below 1/R.
+     - stability, output_stage at 0.1 uA
+   * - 13
+     - A hold updated at the 40 Hz tick adds a sinc droop of 2.1 dB at 15 Hz to the low-pass's 1.8 dB,
+       putting the response's -3 dB point near 13 Hz, and aliases a 38 Hz input to 2 Hz.
+     - low-pass corner and band missed, alias in band
+     - The hold updates every sensor cycle. Only Cr runs on clk_hp. lowpass_hz is to be read at iout
+       in the model.
+     - chain (the hold follows every cycle); model rows, not built yet
+   * - 14
+     - With the supply ramped while pd is low, nothing reset the control logic, which could power up
+       finished with ready high and any trim code.
+     - ready without calibration
+     - pd is the logic's asynchronous reset, and a power-on reset in clock_gen acts like pd high.
+     - clock_gen's bench with a supply ramp; the logic's own reset test, not built yet
