@@ -1,5 +1,4 @@
 BUILD := build
-CONTROL_KEEP ?= 0
 
 .PHONY: rtl clean
 
@@ -8,7 +7,7 @@ rtl: $(BUILD)/rtl/control.vvp
 
 $(BUILD)/rtl/control.vvp: rtl/control.sv Makefile
 	mkdir -p $(@D)
-	iverilog -g2012 -Wall -P control.KEEP=$(CONTROL_KEEP) -o $@ $<
+	iverilog -g2012 -Wall -o $@ $<
 
 clean:
 	rm -rf $(BUILD)/rtl

@@ -1,8 +1,10 @@
-* Sources and loads around the canal macro. The deck sets fs, flp, fhp, tpd, tpdoff, calen, c0, dc0, tstep and dstep.
+* Reference, clocks, pins and sensor around the canal macro, fed from node vdd. The deck sets
+* fs, flp, fhp, tpd, tpdoff, calen, c0, dc0, tstep and dstep.
+* pd must stay high over the first clk_s rising edge (50 us): the cosimulated logic misses a
+* reset that is already high at time zero and takes it at that edge instead.
 
-* SUPPLY AND REFERENCE
+* REFERENCE
 * vref comes from the system's reference buffer, taken here as 2 kOhm with 20 pF of decoupling.
-vsup vdd 0 {vdd}
 vrefsrc vref_src 0 0.6
 rref vref_src vref 2k
 cref vref 0 20p
@@ -30,11 +32,3 @@ cstep_p far_p com {abs(dstep)/2}
 estep_n far_n 0 vol='-v(plate_n)*v(kstep)'
 cstep_n far_n com {abs(dstep)/2}
 vkstep kstep 0 pwl(0 0 {tstep} 0 {tstep+1u} {sgn(dstep)})
-
-* STIMULATOR INPUT
-vout iout iout_load 0
-xstim iout_load iout_load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* MACRO
-.include cells/canal.spice
-xcanal vdd 0 vref clk_s clk_lp clk_hp pd cal_en plate_p plate_n com iout ready canal

@@ -1,12 +1,15 @@
 whole macro woken, then powered down with every clock running
 
 .param fs=10k flp=10k fhp=400
-.param tpd=20u tpdoff=1.02m calen=1
+.param tpd=70u tpdoff=1.02m calen=1
 .param c0=5p dc0=0 tstep=1 dstep=0
+vsup vdd 0 {vdd}
 .include benches/harness.inc
+.include cells/canal.spice
+.include benches/macro.inc
 
 .control
-tran 0.25u 1.82m
+tran 1u 1.82m
 let supply = -i(vsup)
 meas tran awake_ua avg supply from=0.8m to=1m
 let awake = awake_ua * 1e6

@@ -1,7 +1,8 @@
 * Semicircular-canal processor, top level
 .include cells/control.spice
 
-.subckt canal vdd vss vref clk_s clk_lp clk_hp pd cal_en plate_p plate_n com iout ready
+.subckt canal_front vdd vss vref clk_s clk_lp clk_hp pd cal_en plate_p plate_n com ready
++ gs_out vcm ib_lp ib_hp ib_os s1 s1b s2 s2b l1 l1b l2 l2b hc hcb hd hdb rl rlb rh rhb pdi pdib
 
 * BIAS
 xbias ib_ca ib_gs ib_lp ib_hp ib_os vcm pdi pdib vdd vss bias
@@ -14,15 +15,22 @@ xclk clk_s clk_lp clk_hp pd cal_en ready
 + d_ready d_exc d_cal d_rst_lp d_rst_hp d_cr d_t0 d_t1 d_t2 d_t3 d_t4 d_t5
 + vdd vss clock_gen
 
-* SIGNAL CHAIN
-xca com plate_p plate_n ca_out vcm vref ib_ca s1 s1b s2 s2b exc cal t0 t1 t2 t3 t4 t5 pdi pdib vdd vss charge_amp
-xgs ca_out gs_out vcm ib_gs s1 s1b s2 s2b pdi pdib vdd vss gain_stage
-xcmp gs_out vcm strb cmp pdi pdib vdd vss comparator
-xlp gs_out lp_out vcm ib_lp l1 l1b l2 l2b rl rlb pdi pdib vdd vss lowpass
-xhp lp_out hp_out vcm ib_hp hc hcb hd hdb rh rhb pdi pdib vdd vss highpass
-xos hp_out iout vref vcm ib_os s1 s1b s2 s2b pdi pdib vdd vss output_stage
-
 * CONTROL (cosimulated)
 xctl ctl_clk ctl_rst ctl_cal_en ctl_clk_hp cmp d_ready d_exc d_cal d_rst_lp d_rst_hp d_cr
 + d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 control
+
+* FRONT END
+xca com plate_p plate_n ca_out vcm vref ib_ca s1 s1b s2 s2b exc cal t0 t1 t2 t3 t4 t5 pdi pdib vdd vss charge_amp
+xgs ca_out gs_out vcm ib_gs s1 s1b s2 s2b pdi pdib vdd vss gain_stage
+xcmp gs_out vcm strb cmp pdi pdib vdd vss comparator
+.ends canal_front
+
+.subckt canal vdd vss vref clk_s clk_lp clk_hp pd cal_en plate_p plate_n com iout ready
+xfront vdd vss vref clk_s clk_lp clk_hp pd cal_en plate_p plate_n com ready
++ gs_out vcm ib_lp ib_hp ib_os s1 s1b s2 s2b l1 l1b l2 l2b hc hcb hd hdb rl rlb rh rhb pdi pdib canal_front
+
+* FILTERS AND OUTPUT
+xlp gs_out lp_out vcm ib_lp l1 l1b l2 l2b rl rlb pdi pdib vdd vss lowpass
+xhp lp_out hp_out vcm ib_hp hc hcb hd hdb rh rhb pdi pdib vdd vss highpass
+xos hp_out iout vref vcm ib_os s1 s1b s2 s2b pdi pdib vdd vss output_stage
 .ends canal

@@ -15,7 +15,25 @@ xpd4 pdq vss vss vdd vdd pdib sky130_fd_sc_hd__inv_4
 * Phases and strobe are gated at the first gate, so they stay still in power-down.
 xcs1 clk_s pdn vss vss vdd vdd csn sky130_fd_sc_hd__nand2_1
 xcs2 csn vss vss vdd vdd cs sky130_fd_sc_hd__inv_1
-xcs3 csn vss vss vdd vdd strb sky130_fd_sc_hd__inv_2
+* The comparator strobes only while the SAR runs, so it neither kicks the gain stage nor
+* draws current in normal operation. cal changes just after clk_s rises, so the strobes at
+* the two ends of the search are late or short; the logic never reads those.
+* The strobe comes about 1 us after clk_s rises, once the switching of the edge has settled
+* on the held gain-stage output.
+xrst cs cst vss sky130_fd_pr__res_high_po w=0.35 l=1100
+xcst cst vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xmtn cstn cst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmtp cstn cst vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=4 nf=1 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xcs8 cstn vss vss vdd vdd cstd sky130_fd_sc_hd__inv_1
+* A second delay ends the strobe about 2 us later. The comparator then holds its decision
+* in the SR latch, not in a StrongARM left evaluating for half a cycle, which flipped as
+* its sampled inputs drifted.
+xrst2 cstd cst2 vss sky130_fd_pr__res_high_po w=0.35 l=2200
+xcst2 cst2 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xmtn2 cst2n cst2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmtp2 cst2n cst2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=4 nf=1 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xcs3 cstd pdn d_cal cst2n vss vss vdd vdd strbn sky130_fd_sc_hd__nand4_1
+xcs7 strbn vss vss vdd vdd strb sky130_fd_sc_hd__inv_2
 
 * The logic clock keeps running in power-down. Its flops are then reset on the
 * first edge even where ctl_rst was already high when the simulation started,
@@ -133,6 +151,8 @@ xmy7 por y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=
 xmy8 por y vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * WIRE LOAD
+cw_cst cst vss 2f
+cw_cst2 cst2 vss 2f
 cw1 cs vss 4f
 cw2 csn vss 4f
 cw44 ckn vss 2f

@@ -13,18 +13,21 @@ from .sampling import at, first_rise
 from .spicedata import read_wrdata
 
 
-def figures(time, offset, ready, vdd, pd_fall, period, step_at, step_ff, untrimmed_cycle=4):
+def figures(time, offset, ready, vdd, pd_fall, first_edge, period, step_at, step_ff, first_trial=4):
     """{name: value} of residual_ff, untrimmed_ff, wakeup_ms and sensitivity_mv_per_ff.
 
-    offset is v(gs_out) - v(vcm). Cycles count clk_s rising edges after pd falls, with the first
-    edge at pd_fall + period / 2; the end of s2 in cycle n is just before edge n + 1.
+    offset is v(gs_out) - v(vcm). first_edge is the first clk_s rising edge after pd falls. The
+    untrimmed offset is read at the end of the s2 before the SAR's first trial (edge first_trial,
+    counted from 1), with the trim at its zero code. Wake-up ends one sensor cycle after ready
+    rises, when the first excited transfer is complete.
     """
     if step_ff == 0:
         raise MeasureError("the known step of capacitance is zero")
-    first_edge = pd_fall + period / 2
+    if not pd_fall < first_edge <= pd_fall + period:
+        raise MeasureError("first_edge must be the first clk_s rising edge after pd falls")
 
     def end_of_s2(moment):
-        # 1 % of a period before the next rising edge, clear of the strobe
+        # 1 % of a period before the next rising edge
         cycles = int((moment - first_edge) // period) + 1
         return first_edge + cycles * period - 0.01 * period
 
@@ -37,9 +40,9 @@ def figures(time, offset, ready, vdd, pd_fall, period, step_at, step_ff, untrimm
     if sensitivity == 0:
         raise MeasureError("the capacitance step moved nothing")
     residual = before / sensitivity
-    untrimmed = at(time, offset, first_edge + untrimmed_cycle * period - 0.01 * period) / sensitivity
+    untrimmed = at(time, offset, first_edge + (first_trial - 1) * period - 0.01 * period) / sensitivity
     return {"residual_ff": abs(residual), "residual_signed_ff": residual, "untrimmed_ff": untrimmed,
-            "wakeup_ms": (ready_at - pd_fall) * 1e3, "sensitivity_mv_per_ff": sensitivity * 1e3}
+            "wakeup_ms": (ready_at + period - pd_fall) * 1e3, "sensitivity_mv_per_ff": sensitivity * 1e3}
 
 
 def main(argv=None):
@@ -47,12 +50,13 @@ def main(argv=None):
     parser.add_argument("file")
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--pd-fall", type=float, required=True)
+    parser.add_argument("--first-edge", type=float, required=True)
     parser.add_argument("--period", type=float, default=100e-6)
     parser.add_argument("--step-at", type=float, required=True)
     parser.add_argument("--step-ff", type=float, required=True)
     options = parser.parse_args(argv)
     data = read_wrdata(options.file, ["offset", "ready"])
-    found = figures(data["x"], data["offset"], data["ready"], options.vdd, options.pd_fall, options.period,
+    found = figures(data["x"], data["offset"], data["ready"], options.vdd, options.pd_fall, options.first_edge, options.period,
                     options.step_at, options.step_ff)
     for name, value in found.items():
         print(f"{name} = {value:.4g}")

@@ -3,7 +3,7 @@
 `timescale 1ns / 1ps
 
 module control #(
-    parameter logic KEEP = 1'b0  // cmp level that keeps a trial bit
+    parameter logic KEEP = 1'b1  // cmp level that keeps a trial bit
 ) (
     input  logic       clk,
     input  logic       rst,
