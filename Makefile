@@ -1,6 +1,9 @@
 BUILD := build
+PYTHON ?= python3
 
-.PHONY: rtl clean
+.PHONY: build rtl test typical signoff clean
+
+build: rtl
 
 # RTL FOR COSIMULATION
 rtl: $(BUILD)/rtl/control.vvp
@@ -9,5 +12,17 @@ $(BUILD)/rtl/control.vvp: rtl/control.sv Makefile
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $<
 
+# TESTS OF THE MEASUREMENT CODE
+test:
+	$(PYTHON) -m pytest -q tests
+
+# WHOLE MACRO AT TYPICAL
+typical: rtl
+	signoff sim signoff/canal.toml chain --corner tt
+
+# SIGN-OFF
+signoff: rtl
+	signoff run signoff/canal.toml
+
 clean:
-	rm -rf $(BUILD)/rtl
+	rm -rf $(BUILD)

@@ -32,10 +32,10 @@ xmo5  ib_os vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=2 ad=0.58 as=0.58 pd=
 * VCM LADDER AND BUFFER
 * Every stage returns its switched charge through vcm, so the 2 x 4.5 MOhm ladder only sets the
 * level and a follower drives the node, with 5 pF of MIM on its output.
-xmh   lt pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmh   lt pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrt   lt vmid vss sky130_fd_pr__res_high_po w=0.35 l=4850
 xrb   vmid lb vss sky130_fd_pr__res_high_po w=0.35 l=4850
-xmf   lb pdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmf   lb pdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcm   vmid vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xmo6  ib_vcm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbuf  vcm vmid vcm ib_vcm pd pdb vdd vss ota

@@ -32,7 +32,9 @@ xrst2 cstd cst2 vss sky130_fd_pr__res_high_po w=0.35 l=2200
 xcst2 cst2 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xmtn2 cst2n cst2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmtp2 cst2n cst2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=4 nf=1 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xcs3 cstd pdn d_cal cst2n vss vss vdd vdd strbn sky130_fd_sc_hd__nand4_1
+xcs9 cst2n vss vss vdd vdd cst2p sky130_fd_sc_hd__inv_1
+xcs10 cst2p vss vss vdd vdd cst2e sky130_fd_sc_hd__inv_1
+xcs3 cstd pdn d_cal cst2e vss vss vdd vdd strbn sky130_fd_sc_hd__nand4_1
 xcs7 strbn vss vss vdd vdd strb sky130_fd_sc_hd__inv_2
 
 * The logic clock keeps running in power-down. Its flops are then reset on the

@@ -9,7 +9,7 @@ xota p x vcm ib pd pdb vdd vss ota ktail=2 ksrc=2 win=1 lin=16
 * PASS DEVICE, CASCODE AND RESISTOR
 xmp   pc p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpc  n vbc pc vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xr    n vss vss sky130_fd_pr__res_high_po w=0.35 l=1204
+xr    n vss vss sky130_fd_pr__res_high_po w=0.35 l=1146  $ 1.14 MOhm, centres the untrimmed gain at tt
 
 * OUTPUT MIRROR X4
 xmm   mc p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58

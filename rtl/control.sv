@@ -42,9 +42,12 @@ module control #(
     end else begin
       if (step != LAST_STEP) step <= step + 4'd1;
 
-      if (step == SETTLED && !ready && !cal) begin
+      // The half unit is driven in antiphase, so its first transfer comes one cycle after it
+      // is enabled. cal therefore rises one cycle ahead of the first trial.
+      if (step == SETTLED - 4'd1 && cal_en) cal <= 1'b1;
+
+      if (step == SETTLED && !ready && probe == '0) begin
         if (cal_en) begin
-          cal   <= 1'b1;
           probe <= 6'b100000;
           trim  <= 6'b100000;
         end else begin
@@ -53,7 +56,7 @@ module control #(
           rst_lp <= 1'b0;
           rst_hp <= 1'b0;
         end
-      end else if (cal && step[0]) begin
+      end else if (cal && probe != '0 && step[0]) begin
         // Decision of the previous trial, then the next trial bit.
         trim  <= ((cmp == KEEP) ? trim : (trim & ~probe)) | (probe >> 1);
         probe <= probe >> 1;
