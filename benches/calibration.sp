@@ -2,7 +2,7 @@ wake-up calibration of the front end, then a known step of the sensor capacitanc
 
 .param fs=10k flp=10k fhp=400
 .param tpd=70u tpdoff=1 calen=1
-.param c0=5p dc0=0 tstep=3.12m dstep=100f
+.param c0=5p dc0=0 tstep=2.12m dstep=100f
 vsup vdd 0 {vdd}
 .include benches/harness.inc
 .include cells/canal.spice
@@ -18,7 +18,7 @@ xdhp ib_hp ib_hp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.5
 xdos ib_os ib_os 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .control
-tran 1u 3.5m
+tran 1u 2.5m
 let offset = v(gs_out) - v(vcm)
 wrdata calibration.txt offset v(ready)
 .endc

@@ -11,11 +11,11 @@ vsup vdd 0 {vdd}
 .control
 tran 1u 1.82m
 let supply = -i(vsup)
-meas tran awake_ua avg supply from=0.8m to=1m
-let awake = awake_ua * 1e6
+meas tran awake_avg avg supply from=0.8m to=1m
+let awake = awake_avg * 1e6
 echo "awake_ua = $&awake"
-meas tran asleep avg supply from=1.32m to=1.82m
-let asleep_na = asleep * 1e9
+meas tran asleep_avg avg supply from=1.32m to=1.82m
+let asleep_na = asleep_avg * 1e9
 echo "supply_na = $&asleep_na"
 .endc
 .end

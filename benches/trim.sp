@@ -1,5 +1,8 @@
 Trim array through all 64 codes, referred to sensor capacitance
 
+* KLU, which the whole-macro benches use, stalls on this deck, so it runs on Sparse.
+.option sparse
+
 * SUPPLY AND REFERENCE
 * The system reference is 0.6 V behind 1 kOhm with 100 nF of decoupling at the pin.
 vdd vdd 0 {vdd}

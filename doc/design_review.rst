@@ -68,7 +68,8 @@ testbench or run that now covers it.
      - Comparator kickback dips the gain stage's output about 100 mV and vcm about 8 mV, which can
        become twice the comparator's share of the offset budget.
      - residual offset likely missed
-     - Both comparator inputs see matched impedances at the strobe.
+     - Both comparator inputs are sampled onto equal capacitors just before the strobe, and the
+       comparator is idle outside the search.
      - calibration
    * - 9
      - With truncation the residual budget was 17 to 18.5 fF at ss_cold, not 12 fF.
@@ -93,8 +94,9 @@ testbench or run that now covers it.
        beta gm1 = 2 uS the output loop's margin falls to about -21 degrees while the bench looked only at
        1 and 2 uA.
      - oscillation at low output current
-     - The output loop is judged at 0.1 uA too, and its OTA is sized so that beta gm1 stays below 1/R.
-     - stability, output_stage at 0.1 uA
+     - The output loop is judged at 0.1 uA too. The hold's OTA is sized small, and a capacitor from the
+       summing node to vcm lowers beta in the hold phase.
+     - stability, output_stage at 0.1, 1 and 2 uA in both phases
    * - 13
      - A hold updated at the 40 Hz tick adds a sinc droop of 2.1 dB at 15 Hz to the low-pass's 1.8 dB,
        putting the response's -3 dB point near 13 Hz, and aliases a 38 Hz input to 2 Hz.
@@ -107,4 +109,5 @@ testbench or run that now covers it.
        finished with ready high and any trim code.
      - ready without calibration
      - pd is the logic's asynchronous reset, and a power-on reset in clock_gen acts like pd high.
-     - clock_gen's bench with a supply ramp; the logic's own reset test, not built yet
+     - benches/dev/clock_gen_por.sp (supply ramp with pd low, and a drop-out); the logic's own
+       reset test from random register states is not built yet
