@@ -45,7 +45,7 @@ schematic with estimated wire loads; nothing is extracted yet. Whole-chain runs 
 | chain_function | 1.875 to 3.125 nA/fF | 2.27 nA/fF | tt | chain, dev run before R was retuned (R sets the gain, so the figure moves by about +5 %) |
 | rest_current (printed) | | 1.05 uA | tt | chain, same run |
 | iout when ready rises | | 1.04 uA | tt | chain, same run |
-STEP_ROWS
+| gain_untrimmed | 1.875 to 3.125 nA/fF | not measured to the end in this session: each step run (13.7 ms, two side by side) outlasted its 30 minute limit on the loaded machine, which is now 90 minutes. From the chain run and the kit's R and MIM corners we expect about 2.39 (tt), 1.9 to 2.0 (ss_cold) and 2.9 to 3.1 (ff_hot) | tt, ss_cold, ff_hot | step |
 | cap_ratio | at most 200 | 180 | tt | ratios |
 
 The rows of the real-number model, the logic's own bench and flow, and the layout are not built yet and are
