@@ -26,9 +26,10 @@ logic is SystemVerilog, cosimulated in ngspice through d_cosim and Icarus Verilo
 
 ## Results
 
-Figures from one `signoff run signoff/canal.toml` at the corners of the specification (tt; ss, 1.62 V, 0 C,
-resistors and capacitors high; ff, 1.98 V, 70 C, resistors and capacitors low). Every figure is from the
-schematic with estimated wire loads; nothing is extracted yet. Whole-chain runs use scaled clocks
+Figures from single benches run through `signoff sim` (and, where the table says so, from the first CI run,
+which was stopped before it finished), at the corners of the specification (tt; ss, 1.62 V, 0 C, resistors
+and capacitors high; ff, 1.98 V, 70 C, resistors and capacitors low). Every figure is from the schematic with
+estimated wire loads; nothing is extracted yet. Whole-chain runs use scaled clocks
 (clk_lp = clk_s = 10 kHz, clk_hp = 400 Hz).
 
 | row | limit | figure | corners | run |
