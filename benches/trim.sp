@@ -3,6 +3,8 @@ Trim array through all 64 codes, referred to sensor capacitance
 * KLU, which the whole-macro benches use, stalls on this deck, so it runs on Sparse.
 .option sparse
 
+.include cells/canal.spice
+
 * SUPPLY AND REFERENCE
 * The system reference is 0.6 V behind 1 kOhm with 100 nF of decoupling at the pin.
 vdd vdd 0 {vdd}
@@ -67,7 +69,7 @@ vk kstep 0 pwl(0 0 6620u 0 6620.1u 1)
 
 * BLOCKS UNDER TEST AND THEIR LOAD
 xbias ib_ca ib_gs ib_lp ib_hp ib_os vcm pd pdb vdd 0 bias
-xca com plate_p plate_n ca_out vcm vref ib_ca s1 s1b s2 s2b exc cal t0 t1 t2 t3 t4 t5 pd pdb vdd 0 charge_amp
+xca com plate_p plate_n ca_out vcm vref ib_ca s1 s1b s2 s2b exc cal t0 t1 t2 t3 t4 t5 pd pdb vdd 0 cv_stage
 xgs ca_out gs_out vcm ib_gs s1 s1b s2 s2b pd pdb vdd 0 gain_stage
 xcmp gs_out vcm strb cmp pd pdb vdd 0 comparator
 clp gs_out 0 250f

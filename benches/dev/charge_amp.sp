@@ -58,7 +58,7 @@ vk kstep 0 pwl(0 0 320u 0 320.1u 0.25 420u 0.25 420.1u 1 520u 1 520.1u -1)
 
 * BLOCKS
 xbias ib_ca ib_gs ib_lp ib_hp ib_os vcm pd pdb vdd 0 bias
-xca com plate_p plate_n ca_out vcm vref ib_ca s1 s1b s2 s2b exc cal t0 t1 t2 t3 t4 t5 pd pdb vdd_ca 0 charge_amp
+xca com plate_p plate_n ca_out vcm vref ib_ca s1 s1b s2 s2b exc cal t0 t1 t2 t3 t4 t5 pd pdb vdd_ca 0 cv_stage
 xgs ca_out gs_out vcm ib_gs s1 s1b s2 s2b pd pdb vdd_gs 0 gain_stage
 xcmp gs_out vcm strb cmp pd pdb vdd_cmp 0 comparator
 * low-pass sampling capacitor
