@@ -25,11 +25,11 @@ xcst cst vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xmtn cstn cst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmtp cstn cst vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=4 nf=1 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xcs8 cstn vss vss vdd vdd cstd sky130_fd_sc_hd__inv_1
-* A second delay ends the strobe about 2 us later. The comparator then holds its decision
-* in the SR latch, not in a StrongARM left evaluating for half a cycle, which flipped as
-* its sampled inputs drifted.
-xrst2 cstd cst2 vss sky130_fd_pr__res_high_po w=0.35 l=2200
-xcst2 cst2 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* A second delay ends the strobe about 50 ns later, once the StrongARM has resolved. The SR
+* latch then holds the decision and the logic takes it at the strobe's falling edge. A
+* regenerated StrongARM held for a microsecond swapped its state within one solver step.
+xrst2 cstd cst2 vss sky130_fd_pr__res_high_po w=0.35 l=430
+xcst2 cst2 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xmtn2 cst2n cst2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmtp2 cst2n cst2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=4 nf=1 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xcs9 cst2n vss vss vdd vdd cst2p sky130_fd_sc_hd__inv_1

@@ -50,7 +50,13 @@ xcp gp vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xcn gn vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
 * STRONGARM LATCH
-xmt tail ckd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The tail turns on through an RC of about 5 ns. Switched by the sharp ckd edge, the latch
+* discharged and regenerated within one accepted solver step of about 2 ns, and the step
+* landed on either state. The ramp makes the solver follow the discharge, so regeneration
+* starts from the difference that the input pair has built up.
+xrt ckd ckt vss sky130_fd_pr__res_high_po w=0.35 l=108
+xct ckt vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xmt tail ckt vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 20 um^2 per input device for offset
 xm1 xa gp tail vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 xm2 xb gn tail vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
@@ -94,6 +100,7 @@ cw4 xb vss 2f
 cw5 da vss 2f
 cw6 db vss 2f
 cw7 ckd vss 3f
+cw15 ckt vss 2f
 cw10 dl1 vss 2f
 cw11 dl3 vss 2f
 cw8 q vss 1f

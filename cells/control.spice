@@ -1,9 +1,9 @@
-.subckt control clk rst cal_en clk_hp cmp ready exc cal rst_lp rst_hp cr t0 t1 t2 t3 t4 t5
+.subckt control clk rst cal_en clk_hp cmp strb ready exc cal rst_lp rst_hp cr t0 t1 t2 t3 t4 t5
 
 * BRIDGES AND LOGIC
 * Vectors follow the port order of rtl/control.sv, inputs first, trim MSB first.
-ain [clk rst cal_en clk_hp cmp] [dclk drst dcal_en dclk_hp dcmp] control_in
-alogic [dclk drst dcal_en dclk_hp dcmp] [dready dexc dcal drst_lp drst_hp dcr dt5 dt4 dt3 dt2 dt1 dt0] control_rtl
+ain [clk rst cal_en clk_hp cmp strb] [dclk drst dcal_en dclk_hp dcmp dstrb] control_in
+alogic [dclk drst dcal_en dclk_hp dcmp dstrb] [dready dexc dcal drst_lp drst_hp dcr dt5 dt4 dt3 dt2 dt1 dt0] control_rtl
 aout [dready dexc dcal drst_lp drst_hp dcr dt5 dt4 dt3 dt2 dt1 dt0] [ready exc cal rst_lp rst_hp cr t5 t4 t3 t2 t1 t0] control_out
 
 * The shim hands Icarus the inputs before its processes start, so a reset already

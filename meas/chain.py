@@ -1,4 +1,4 @@
-"""Output current figures of the whole macro: incremental gain, rest current, supply current.
+"""Output current figures of the whole macro: incremental gain, rest current, supply current, wake-up glitch.
 
 iout changes when the hold updates in s2, so it is read at the end of s1 of a cycle, the
 moment before clk_s falls. Cycles count from the clk_s rising edge at first_edge.
@@ -29,6 +29,18 @@ def incremental_gain(time, iout, first_edge, period, step_at, step_ff, cycles=10
     return (after - before) * 1e9 / step_ff, before
 
 
+def wake_glitch(time, iout, first_edge, period, ready_at, until):
+    """Largest departure of iout, read once a cycle, from its value when ready rises, up to until."""
+    reference_at = end_of_s1(first_edge, period, ready_at)
+    if reference_at < ready_at:
+        raise MeasureError("ready rose after the end of s1")
+    moments = np.arange(reference_at, until - period, period)
+    if moments.size < 2:
+        raise MeasureError("no whole cycle between ready and the end of the window")
+    reference = at(time, iout, reference_at)
+    return max(abs(at(time, iout, moment) - reference) for moment in moments)
+
+
 def average(time, value, start, stop):
     time = np.asarray(time, dtype=float)
     if not time[0] <= start < stop <= time[-1]:
@@ -52,13 +64,20 @@ def main(argv=None):
     parser.add_argument("--step", action="append", default=[], metavar="AT:FF", help="time of a step and its size in fF")
     parser.add_argument("--supply-window", help="START:STOP in s, for supply_ua")
     parser.add_argument("--ready-after", type=float, help="print iout when ready rises after this time")
+    parser.add_argument("--glitch-until", type=float, help="with --ready-after, print wake_glitch_na from ready up to this time")
+    parser.add_argument("--baseline", help="wrdata file of a run without the step, whose change over the same window is taken off")
     options = parser.parse_args(argv)
     names = options.vectors.split(",")
     data = read_wrdata(options.file, names)
     time = data["x"]
+    baseline = read_wrdata(options.baseline, ["iout"]) if options.baseline else None
     for step in options.step:
         step_at, step_ff = map(float, step.split(":"))
         gain, before = incremental_gain(time, data["iout"], options.first_edge, options.period, step_at, step_ff)
+        if baseline is not None:
+            drift, _ = incremental_gain(baseline["x"], baseline["iout"], options.first_edge, options.period, step_at, step_ff)
+            print(f"drift_na_per_ff = {drift:.4g}")
+            gain -= drift
         print(f"gain_na_per_ff = {gain:.4g}")
         print(f"rest_ua = {before * 1e6:.4g}")
     if options.supply_window:
@@ -68,6 +87,9 @@ def main(argv=None):
         moment = first_rise(time, data["ready"], options.vdd / 2, after=options.ready_after)
         print(f"ready_ms = {moment * 1e3:.4g}")
         print(f"iout_at_ready_ua = {at(time, data['iout'], moment) * 1e6:.4g}")
+        if options.glitch_until is not None:
+            glitch = wake_glitch(time, data["iout"], options.first_edge, options.period, moment, options.glitch_until)
+            print(f"wake_glitch_na = {glitch * 1e9:.4g}")
 
 
 if __name__ == "__main__":

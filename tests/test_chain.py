@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from meas import MeasureError
-from meas.chain import average, incremental_gain, main
+from meas.chain import average, incremental_gain, main, wake_glitch
 
 PERIOD, FIRST_EDGE = 100e-6, 50e-6
 TIME = np.arange(0, 15e-3, 0.5e-6)
@@ -54,3 +54,34 @@ def test_command_and_bad_input(tmp_path, capsys):
         main([str(tmp_path / "none.txt"), "--vdd", "1.8", "--first-edge", "0"])
     with pytest.raises(MeasureError):
         main([str(path), "--vdd", "1.8", "--first-edge", str(FIRST_EDGE), "--step", "3.02e-3:0"])
+
+
+def test_wake_glitch_known_and_both_signs():
+    ready_at = 1.75e-3 + 1e-6  # just after a clk_s rising edge
+    for bump in (40e-9, -40e-9):
+        # a bump of the hold's output for three cycles, 1 ms after ready
+        iout = 1e-6 + np.where((TIME > 2.8e-3) & (TIME < 3.1e-3), bump, 0)
+        assert wake_glitch(TIME, iout, FIRST_EDGE, PERIOD, ready_at, 4e-3) == pytest.approx(40e-9, rel=1e-6)
+    # the larger of two departures, in either order
+    early = 1e-6 + np.where((TIME > 2.0e-3) & (TIME < 2.2e-3), 30e-9, 0) + np.where((TIME > 3.0e-3) & (TIME < 3.2e-3), -10e-9, 0)
+    late = 1e-6 + np.where((TIME > 2.0e-3) & (TIME < 2.2e-3), 10e-9, 0) + np.where((TIME > 3.0e-3) & (TIME < 3.2e-3), -30e-9, 0)
+    assert wake_glitch(TIME, early, FIRST_EDGE, PERIOD, ready_at, 4e-3) == pytest.approx(30e-9, rel=1e-6)
+    assert wake_glitch(TIME, late, FIRST_EDGE, PERIOD, ready_at, 4e-3) == pytest.approx(30e-9, rel=1e-6)
+    with pytest.raises(MeasureError):
+        wake_glitch(TIME, early, FIRST_EDGE, PERIOD, ready_at, ready_at + 1e-4)
+
+
+def test_baseline_drift_is_taken_off(tmp_path, capsys):
+    drift = -11.8e-9 * (TIME > 3.0e-3) * (TIME - 3.0e-3) / 10e-3
+    for step_ff in (-200.0, 400.0):
+        path, base = tmp_path / "step.txt", tmp_path / "base.txt"
+        np.savetxt(path, np.column_stack([TIME, staircase(1e-6, 2.4, 3.02e-3, step_ff) + drift]))
+        np.savetxt(base, np.column_stack([TIME, 1e-6 + drift]))
+        main([str(path), "--vectors", "iout", "--vdd", "1.8", "--first-edge", str(FIRST_EDGE), "--step", f"3.02e-3:{step_ff}",
+              "--baseline", str(base)])
+        printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+        assert float(printed["gain_na_per_ff"]) == pytest.approx(2.4, rel=1e-3)
+        assert float(printed["drift_na_per_ff"]) != pytest.approx(0, abs=1e-3)
+    with pytest.raises(MeasureError):
+        main([str(path), "--vectors", "iout", "--vdd", "1.8", "--first-edge", str(FIRST_EDGE), "--step", "3.02e-3:400",
+              "--baseline", str(tmp_path / "missing.txt")])
