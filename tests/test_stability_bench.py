@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -86,9 +88,9 @@ def exact(factor):
     return 180 + np.degrees(np.angle(gain[at]))
 
 
-def run(tmp_path, cases, capsys):
+def run(tmp_path, cases, capsys, cells=CELLS):
     (tmp_path / "header.spice").write_text(".param vdd=1.8\n")
-    (tmp_path / "cells.spice").write_text(CELLS)
+    (tmp_path / "cells.spice").write_text(cells)
     (tmp_path / "cases.toml").write_text(cases)
     main([str(tmp_path / "cases.toml"), "--header", str(tmp_path / "header.spice"),
           "--netlist", str(tmp_path / "cells.spice"), "--folder", str(tmp_path), "--sweep", "40 1 1e9"])
@@ -150,3 +152,65 @@ def test_missing_pieces(tmp_path, capsys):
         run(tmp_path, "", capsys)
     with pytest.raises(MeasureError):
         main([str(tmp_path / "cases.toml"), "--header", str(tmp_path / "absent"), "--netlist", str(tmp_path / "absent")])
+
+
+def test_mismatched_returned_net(tmp_path, capsys):
+    named = CASES.replace('input = "inn"\n', 'input = "inn"\nreturned = "ref"\n', 1)
+    with pytest.raises(MeasureError, match="returned"):
+        run(tmp_path, named, capsys)
+
+
+# SCHEMATIC WITH A LOW INPUT IMPEDANCE
+# 1 kOhm across the OTA's inputs and 1 kOhm of feedback: the break sees equal impedances on
+# either side, the loop gain is halved, and a voltage injection alone would read about twice it.
+LOW_INPUT = CELLS.replace("g1 0 n1 inp inn 1e-3\n", "g1 0 n1 inp inn 1e-3\nrin inp inn 1k\n").replace(
+    ".subckt follower out ref vss\nxamp out ref fb ib pd pdb vdd vss ota\nrfb out fb 1m\n",
+    ".subckt follower out ref vss\nxamp out ref fb ib pd pdb vdd vss ota\nrfb out fb 1k\n")
+
+
+def test_low_input_impedance(tmp_path, capsys):
+    assert "rin inp inn 1k" in LOW_INPUT and "rfb out fb 1k" in LOW_INPUT
+    follower = CASES.split("[[loop]]")[1]
+    (margin,) = run(tmp_path, "[[loop]]" + follower, capsys, cells=LOW_INPUT)
+    assert margin == pytest.approx(exact(0.5), abs=0.5)
+
+
+# FLAT EXTRACTED BLOCK
+# A two-stage amplifier on linear stand-ins for the kit's nfet, its inverting input in two
+# fingers, with 1 pF of feedback onto 1 pF: half the loop gain.
+FLAT = (Path(__file__).parent / "cases" / "flat_amp.spice").read_text()
+FLAT_CASE = """
+[[loop]]
+name = "flat"
+cell = "flat_amp"
+ota = "xamp"
+input = "inn"
+returned = "fb"
+other = "ref"
+dc_from = "out"
+circuit = \"\"\"
+vref ref 0 0.9
+xdut out ref 0 flat_amp
+\"\"\"
+"""
+
+
+def test_flat_block_broken_at_its_gates(tmp_path, capsys):
+    (margin,) = run(tmp_path, FLAT_CASE, capsys, cells=FLAT)
+    assert margin == pytest.approx(exact(0.5), abs=0.5)
+    broken = (tmp_path / "flat.cells.spice").read_text()
+    assert broken.count(" brk_in xamp_tail ") == 2
+
+
+def test_flat_block_that_cannot_be_broken(tmp_path, capsys):
+    with pytest.raises(MeasureError, match="other"):
+        run(tmp_path, FLAT_CASE.replace('other = "ref"\n', ""), capsys, cells=FLAT)
+    with pytest.raises(MeasureError, match="no nfet|shares"):
+        run(tmp_path, FLAT_CASE.replace('other = "ref"', 'other = "out"'), capsys, cells=FLAT)
+    with pytest.raises(MeasureError, match="no MOSFET gate"):
+        run(tmp_path, FLAT_CASE.replace('returned = "fb"', 'returned = "fbx"'), capsys, cells=FLAT)
+
+    # one finger on another source is no longer one device
+    split = FLAT.replace("X2 xamp_d2 fb xamp_tail", "X2 xamp_d2 fb xamp_tail2")
+    with pytest.raises(MeasureError, match="ambiguous"):
+        run(tmp_path, FLAT_CASE, capsys, cells=split)
