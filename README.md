@@ -41,7 +41,7 @@ estimated wire loads; nothing is extracted yet. Whole-chain runs use scaled cloc
 | trim_range | at least 200 fF | 214 fF worst | tt at 1.62/1.98 V, 0/70 C | trim, same run |
 | active_current | at most 20 uA | 8.9 uA | tt | chain, dev run before R was retuned from 1.2 to 1.14 MOhm |
 | powerdown_current | at most 200 nA | 5.2 nA | ff_hot | powerdown, dev run |
-| phase_margin | at least 60 deg | 69.6 deg worst of 17 loops (output stage at 0.1 uA) | tt, ss_cold, ff_hot | stability, dev runs |
+| phase_margin | at least 60 deg | 69.1 deg worst of 17 loops (output stage in s1 at 0.1 uA, ss_cold), by voltage and current injection | tt, ss_cold, ff_hot | stability, `signoff sim ... stability` at each corner |
 | bias_startup | at most 3 ms | 0.90 ms (slow supply ramp), 0.008 ms (pd release) | tt, ss_cold, ff_hot | startup, dev runs |
 | chain_function | 1.875 to 3.125 nA/fF | 2.27 nA/fF | tt | chain, dev run before R was retuned (R sets the gain, so the figure moves by about +5 %) |
 | rest_current (printed) | | 1.05 uA | tt | chain, same run |
