@@ -1,7 +1,7 @@
 BUILD := build
 PYTHON ?= python3
 
-.PHONY: build rtl test typical signoff clean
+.PHONY: build rtl test typical signoff crossings clean
 
 build: rtl
 
@@ -23,6 +23,11 @@ typical: rtl
 # SIGN-OFF
 signoff: rtl
 	signoff run signoff/canal.toml
+
+# BENCHES AT THE CROSSINGS, OUTSIDE CI
+BENCHES ?=
+crossings: rtl
+	$(PYTHON) -m meas.crossings $(BENCHES)
 
 clean:
 	rm -rf $(BUILD)

@@ -99,6 +99,8 @@ everything failing is on the pending list.
 
 - Whole macro at typical, printing its figures: `make typical` (about 20 minutes on one core).
 - Tests of the measurement code: `make test`.
+- Each bench at the crossings of the specification's ranges that CI does not run (`benches/crossings.toml`):
+  `make crossings`, or `make crossings BENCHES="trim startup"` for some of them. It writes `doc/crossings.md`.
 - The whole sign-off: `make signoff`, or `.ci/run`, which installs what it uses, runs the tests, builds the
   logic for cosimulation, runs `signoff run` on each configuration and prints `signoff/pending`.
 
