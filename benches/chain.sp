@@ -2,14 +2,14 @@ whole macro at scaled clocks: wake-up, calibration, then a step of the sensor ca
 
 .param fs=10k flp=10k fhp=400
 .param tpd=70u tpdoff=1 calen=1
-.param c0=5p dc0=0 tstep=4.52m dstep=200f
+.param c0=5p dc0=0 tstep=6.52m dstep=200f
 vsup vdd 0 {vdd}
 .include benches/harness.inc
 .include cells/canal.spice
 .include benches/macro.inc
 
 .control
-tran 1u 14.72m
+tran 1u 16.72m
 let supply = -i(vsup)
 wrdata chain.txt i(vout) supply v(ready)
 .endc

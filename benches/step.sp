@@ -2,14 +2,14 @@ whole macro at scaled clocks without calibration: a step of the sensor capacitan
 
 .param fs=10k flp=10k fhp=400
 .param tpd=70u tpdoff=1 calen=0
-.param c0=5p dc0=0 tstep=3.52m dstep=200f
+.param c0=5p dc0=0 tstep=4.02m dstep=200f
 vsup vdd 0 {vdd}
 .include benches/harness.inc
 .include cells/canal.spice
 .include benches/macro.inc
 
 .control
-tran 1u 13.72m
+tran 1u 14.22m
 wrdata step.txt i(vout)
 .endc
 .end

@@ -43,6 +43,9 @@ xcv   vcm vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * POWER-DOWN
 xmq1  vbn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* kick is held low in power-down. Left floating, it kept the pull-up stack's charge for
+* milliseconds at 0 C and xms5 ran microamperes from vbp into vbn.
+xmq5  kick pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmq2  vbp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmq3  vmid pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 

@@ -111,3 +111,47 @@ testbench or run that now covers it.
      - pd is the logic's asynchronous reset, and a power-on reset in clock_gen acts like pd high.
      - benches/dev/clock_gen_por.sp (supply ramp with pd low, and a drop-out); the logic's own
        reset test from random register states is not built yet
+   * - 15
+     - In the calibration run at tt, sample 1, the StrongARM's regenerated state swapped within one
+       accepted step while its inputs and clocks were static (da from 1.80 to 0.17 V in 6.4 ns, then
+       alternating ringing). Four of 13 decisions swapped about 1.1 us into the 1.17 us strobe. A
+       comparator bench later showed the evaluation itself landing on either state when the latch
+       discharged and regenerated within one solver step.
+     - residual offset missed at most samples, for a reason outside the circuit
+     - A strobe of about 50 ns. The SR latch holds the decision and the logic takes it at the strobe's
+       falling edge. The StrongARM's tail turns on through an RC of about 5 ns, so the solver follows
+       the discharge.
+     - comparator (every sample against a 1 ns maximum-step run, and against the input's sign);
+       calibration at 30 samples
+   * - 16
+     - gs_out - vcm railed at the first excited transfer (-904 mV at 1.749 ms) because only one plate
+       moved, and the filters were released into it. iout rose from 1.07 to 1.46 uA at every wake-up,
+       and wake-up was measured as ready plus one cycle.
+     - a 0.4 uA stimulator transient at every wake-up
+     - Excitation is armed at a rising edge and starts at the falling edge after it, so the first
+       transfer moves both plates. The low-pass is released and ready rises two edges later. Wake-up
+       is measured on the bias current, the C-to-V output and the gain stage's output.
+     - calibration (wakeup_ms from the nodes); chain (wake_glitch_na)
+   * - 17
+     - Released together, the low-pass's step to its settled level (0.96 mV/fF times the residual)
+       passes the high-pass and decays with its 4.5 s time constant: 31 nA at a 12.4 fF residual.
+     - a seconds-long shift of iout after wake-up, unseen by the bench
+     - The high-pass stays in reset, the hold following it, until the second clk_hp tick after ready.
+       The glitch is judged against iout at ready, until the step, which now comes after the release.
+     - chain (wake_glitch_na, a row of the project's own at 20 nA)
+   * - 18
+     - Untrimmed steps at tt read 2.58 nA/fF at -200 fF and 2.43 at +200 fF, because iout drifted by
+       -11.8 nA over the 100-cycle window with no step.
+     - gain rows judged on a drift, centring off by 2 to 3 %
+     - The step bench runs -200 fF, +400 fF and no step side by side and takes the no-step change off
+       each step's. R is then centred between the slow and the fast corner.
+     - step at every corner
+   * - 19
+     - In lowpass_l1 at tt, |T| fell to 1.13 at 178 kHz, stayed near 1 up to 2 MHz and crossed 1 at
+       4.5 MHz, where voltage injection alone reported 137 degrees.
+     - phase margins of the filter loops not trustworthy
+     - Loop gain by voltage and current injection at one break (Tian's method), with a known-answer
+       case where voltage injection alone is wrong, and the margin taken at the worst crossing. The
+       plateau turned out to be real: in l1 the low-pass drives the high-pass's C1 into a summing
+       node that looks like 1/gm, and the loop's phase stays between -15 and -65 degrees there.
+     - stability (every loop at tt, ss_cold and ff_hot); tests/test_loop.py

@@ -12,6 +12,6 @@ and into kick as pd rises. At 0 C kick keeps that charge for milliseconds, and x
 at the supply by xmq2, into vbn, held at ground by xmq1. At 70 C leakage empties kick before the bench's
 measurement window, so the ff_hot runs never showed it.
 
-Fix: not in the cell yet. An nfet from kick to vss gated by pd, sized like xmq1, was added in a copy of the
-ff_passive_high_cold deck, and the power-down current fell to 1.4 nA. The start-up bench must be rerun at
-every corner once the cell has it.
+Fix: an nfet from kick to vss gated by pd, sized like xmq1 (xmq5). In a copy of the
+ff_passive_high_cold deck it brought the power-down current down to 1.4 nA. The start-up bench is rerun at
+every corner with it.

@@ -1,7 +1,28 @@
-# Open: decisions inverted at the end of the strobe under mismatch
+# Decisions inverted by the solver
 
-With the strobe shortened and the SR latch gated, the calibration bench at tt still ends most of its ten mismatch samples on a wrong code (residual up to 188 fF, against 1.2 fF for the nominal circuit).
+With the strobe shortened and the SR latch gated, the calibration bench at tt still ended most of its ten
+mismatch samples on a wrong code (residual up to 188 fF), and later the nominal circuit too.
 
-What was seen in sample 1 (schematic, tt): the comparator decides correctly when the strobe rises. About 0.7 us later, with the strobe still high and neither input nor clock moving, da and db swap within one 25 ns time step and the SR latch follows. Every later decision of that run is inverted in the same way. The swap also happened with gear integration.
+What was seen:
 
-The regenerated StrongARM holds its state with both drains of the input pair at ground, so only the cross-coupled pair keeps it. Whether a real weakness or the simulator's step across a bistable node causes the swap is not settled yet. The row stays on the pending list with its figure. Candidates for the next attempt: a pulse of tens of ns so that the SR latch captures the decision before the tail has held the latch for long, a tail that turns off once the latch has resolved, or a bench with a smaller maximum step to separate the two causes.
+- In sample 1 (schematic, tt) the StrongARM decided correctly when the 1.17 us strobe rose. About 1.1 us
+  later, with every input and clock static, da and db swapped within one accepted 6.4 ns step, followed by
+  alternating ringing of a few mV. Gear integration and a lower chgtol did the same. A 10 ns maximum step
+  removed it.
+- With a 50 ns strobe, a comparator bench under mismatch still disagreed with a 1 ns maximum-step run on
+  one to five of ten decisions, for inputs up to 8 mV. The solver took steps of about 2 ns before the latch
+  clock ckd rose, then discharged and regenerated the latch within a single step, which converged to
+  either state. With a 10 ns maximum step the same happened.
+
+Cause: an implicit integrator given a step longer than the regeneration's time constant inverts the
+growing mode or jumps to either equilibrium. The sharp ckd edge gave the step control nothing to see
+until the latch had already resolved.
+
+Fix:
+
+- The strobe lasts about 50 ns, the SR latch holds the decision and the logic takes it at the strobe's
+  falling edge. No regenerated StrongARM is left holding a state.
+- The tail's gate follows ckd through an RC of about 5 ns, so the solver follows the discharge in small
+  steps and regeneration starts from the difference built up by the input pair.
+- The comparator bench runs every sample twice, with the default step and with a 1 ns maximum step, and
+  holds the decisions against each other and against the input's sign at 4 and 8 mV.
