@@ -1,9 +1,9 @@
 BUILD := build
 PYTHON ?= python3
 
-.PHONY: build rtl test typical signoff clean
+.PHONY: build rtl layout test typical signoff clean
 
-build: rtl
+build: rtl layout
 
 # RTL FOR COSIMULATION
 rtl: $(BUILD)/rtl/control.vvp
@@ -11,6 +11,20 @@ rtl: $(BUILD)/rtl/control.vvp
 $(BUILD)/rtl/control.vvp: rtl/control.sv Makefile
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $<
+
+# CHARGE AMPLIFIER LAYOUT
+# The drawn OTA is ota.spice without the wire loads that stand in for its layout elsewhere.
+PYTHON_EXE ?= python3
+
+layout: $(BUILD)/gds/charge_amp.gds $(BUILD)/gds/ota_drawn.spice
+
+$(BUILD)/gds/charge_amp.gds: layout/charge_amp.py Makefile
+	mkdir -p $(@D)
+	$(PYTHON_EXE) $< $@
+
+$(BUILD)/gds/ota_drawn.spice: cells/ota.spice Makefile
+	mkdir -p $(@D)
+	sed '/^\* WIRE LOAD/,/^\.ends/{/^\.ends/!d}' $< > $@
 
 # TESTS OF THE MEASUREMENT CODE
 test:

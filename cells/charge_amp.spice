@@ -126,15 +126,4 @@ xcz_31 com bz sky130_fd_pr__cap_mim_m3_1 w=1.72 l=1.72
 
 xch com bh sky130_fd_pr__cap_mim_m3_1 w=1.17 l=1.17
 
-* WIRE LOAD
-cw1 com vss 40f
-cw2 vhold vss 5f
-cw3 b0 vss 2.5f
-cw4 b1 vss 3f
-cw5 b2 vss 4f
-cw6 b3 vss 6f
-cw7 b4 vss 10f
-cw8 b5 vss 18f
-cw9 bz vss 18f
-cw10 bh vss 2f
 .ends charge_amp
