@@ -14,8 +14,8 @@ LAYERS = {
 TEXT = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
 # TRIM ARRAY
-UNIT = 1.72
-HALF_UNIT = 1.17
+UNIT = 1.67
+HALF_UNIT = 1.14
 PITCH_X = 3.4
 PITCH_Y = 3.6
 SITES = 12             # ring of dummies included
@@ -253,9 +253,10 @@ def draw_array(d, array):
         tops[i, net] = max(tops.get((i, net), cy), cy)
         if net == "vss":
             # dummy: top plate tied to its own bottom plate
-            d.box("via3", cx + 0.5, cy - 0.72, cx + 0.7, cy - 0.52)
-            d.box("via3", cx + 0.5, cy - 1.2, cx + 0.7, cy - 1.0)
-            d.box("met4", cx + 0.435, cy - 1.265, cx + 0.765, cy - 0.455)
+            x = cx + half - 0.24
+            d.square("via3", x, cy - half + 0.24, 0.2)
+            d.square("via3", x, cy - 1.1, 0.2)
+            d.box("met4", x - 0.165, cy - 1.265, x + 0.165, cy - half + 0.405)
         else:
             # top plate: a via3 by the capm's side, and a met4 stub out to the strip that the column
             # shares with its neighbour
