@@ -1,7 +1,7 @@
 BUILD := build
 PYTHON ?= python3
 
-.PHONY: build rtl layout test typical signoff clean
+.PHONY: build rtl layout picture test typical signoff clean
 
 build: rtl layout
 
@@ -25,6 +25,10 @@ $(BUILD)/gds/charge_amp.gds: layout/charge_amp.py Makefile
 $(BUILD)/gds/ota_drawn.spice: cells/ota.spice Makefile
 	mkdir -p $(@D)
 	sed '/^\* WIRE LOAD/,/^\.ends/{/^\.ends/!d}' $< > $@
+
+# PICTURE OF THE LAYOUT, committed with the note on the layout
+picture: $(BUILD)/gds/charge_amp.gds
+	$(PYTHON_EXE) layout/charge_amp_png.py $< doc/charge_amp-layout.png
 
 # TESTS OF THE MEASUREMENT CODE
 test:

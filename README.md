@@ -28,8 +28,9 @@ logic is SystemVerilog, cosimulated in ngspice through d_cosim and Icarus Verilo
 
 Figures from single benches run through `signoff sim` (and, where the table says so, from the first CI run,
 which was stopped before it finished), at the corners of the specification (tt; ss, 1.62 V, 0 C, resistors
-and capacitors high; ff, 1.98 V, 70 C, resistors and capacitors low). Every figure is from the schematic with
-estimated wire loads; nothing is extracted yet. Whole-chain runs use scaled clocks
+and capacitors high; ff, 1.98 V, 70 C, resistors and capacitors low). The trim figures are from the extracted
+charge amplifier core (see `doc/layout.md`). The others are from the schematic with estimated wire loads and
+were taken before the core was drawn. Whole-chain runs use scaled clocks
 (clk_lp = clk_s = 10 kHz, clk_hp = 400 Hz).
 
 | row | limit | figure | corners | run |
@@ -37,8 +38,9 @@ estimated wire loads; nothing is extracted yet. Whole-chain runs use scaled cloc
 | residual_offset | at most 25 fF | 36 fF nominal at tt, up to 113 fF (tt), 104 fF (ss_cold), 207 fF (ff_hot) over 10 mismatch samples: **missed, pending** | tt, ss_cold, ff_hot | calibration, in the CI run of `signoff run` |
 | offset_untrimmed (printed) | | -19 to 77 fF over the tt samples | tt | calibration, dev run |
 | wakeup | at most 3 ms | 1.68 ms | tt, ss_cold | calibration, in the CI run |
-| trim_lsb | at most 8 fF | 7.64 fF worst | tt at 1.62/1.98 V, 0/70 C | trim, `signoff sim ... trim --corner tt` |
-| trim_range | at least 200 fF | 214 fF worst | tt at 1.62/1.98 V, 0/70 C | trim, same run |
+| trim_lsb | at most 8 fF | 7.40 fF worst, extracted core | tt at 1.62/1.98 V, 0/70 C | trim, `signoff sim ... trim --corner tt` |
+| trim_range | at least 200 fF | 211.3 fF worst, extracted core | tt at 1.62/1.98 V, 0/70 C | trim, same run |
+| cv_gain (signoff/charge_amp.toml) | 0.20 to 0.285 mV/fF | 0.2136 to 0.2707 mV/fF, extracted core | tt, ss_cold, ff_hot | gain, `signoff run signoff/charge_amp.toml` |
 | active_current | at most 20 uA | 8.9 uA | tt | chain, dev run before R was retuned from 1.2 to 1.14 MOhm |
 | powerdown_current | at most 200 nA | 5.2 nA | ff_hot | powerdown, dev run |
 | phase_margin | at least 60 deg | 69.6 deg worst of 17 loops (output stage at 0.1 uA) | tt, ss_cold, ff_hot | stability, dev runs |
@@ -49,8 +51,8 @@ estimated wire loads; nothing is extracted yet. Whole-chain runs use scaled cloc
 | gain_untrimmed | 1.875 to 3.125 nA/fF | not measured to the end in this session: each step run (13.7 ms, two side by side) outlasted its 30 minute limit on the loaded machine, which is now 90 minutes. From the chain run and the kit's R and MIM corners we expect about 2.39 (tt), 1.9 to 2.0 (ss_cold) and 2.9 to 3.1 (ff_hot) | tt, ss_cold, ff_hot | step |
 | cap_ratio | at most 200 | 180 | tt | ratios |
 
-The rows of the real-number model, the logic's own bench and flow, and the layout are not built yet and are
-listed in `signoff/pending`, which CI prints.
+The rows of the real-number model and the logic's own bench and flow are not built yet and are listed in
+`signoff/pending`, which CI prints.
 
 ## Pins
 
@@ -88,7 +90,8 @@ that is already high at time zero and takes it at that edge instead.
 | rtl/control.sv | the control logic |
 | benches/ | ngspice testbenches of the sign-off configuration; `benches/dev/` holds block characterisation benches |
 | meas/ | measurement code used by the benches' scripts, with tests in `tests/` |
-| signoff/ | `canal.toml`, the locked limits `canal.limits.toml`, and `pending` |
+| layout/ | the klayout.db script of the charge amplifier core, and the script of its picture |
+| signoff/ | `canal.toml`, the locked limits `canal.limits.toml`, `charge_amp.toml` for the drawn core, and `pending` |
 | doc/ | design review, high-pass leakage estimate, and notes on each design failure met (`doc/failures/`) |
 
 ## Running
