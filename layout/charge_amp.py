@@ -1,5 +1,3 @@
-"""Layout of the charge amplifier core (cells/charge_amp.spice) in SKY130, written to the GDS named on the command line."""
-
 import sys
 from pathlib import Path
 
@@ -117,13 +115,13 @@ CUTS = {"met1": ("via", 0.15), "met2": ("via2", 0.2), "met3": ("via3", 0.2)}
 PADS = {"met1": 0.32, "met2": 0.37, "met3": 0.5, "met4": 0.5}
 
 
-def via_stack(d, x, y, bottom, top):
+def via_stack(draw, x, y, bottom, top):
     levels = METALS[METALS.index(bottom):METALS.index(top) + 1]
     for metal in levels:
-        d.square(metal, x, y, PADS[metal])
+        draw.square(metal, x, y, PADS[metal])
     for metal in levels[:-1]:
         cut, side = CUTS[metal]
-        d.square(cut, x, y, side)
+        draw.square(cut, x, y, side)
 
 
 # MOSFET
@@ -131,69 +129,69 @@ CONTACT = 0.36         # source or drain strip between fingers
 GATE_CUT = (0.52, 0.35)  # gate licon below the diffusion's lower edge
 
 
-def contact_column(d, x, y1, y2, margin):
+def contact_column(draw, x, y1, y2, margin):
     """Licons, li, mcons and met1 up a column between y1 and y2; returns the met1's ends."""
     count = max(1, int((y2 - y1 - 2 * margin - 0.17) / 0.36 + 1e-9) + 1)
     first = grid((y1 + y2 - (count - 1) * 0.36 - 0.17) / 2)
     for n in range(count):
         low = first + n * 0.36
-        d.box("licon", x - 0.085, low, x + 0.085, low + 0.17)
-        d.box("mcon", x - 0.085, low, x + 0.085, low + 0.17)
+        draw.box("licon", x - 0.085, low, x + 0.085, low + 0.17)
+        draw.box("mcon", x - 0.085, low, x + 0.085, low + 0.17)
     last = first + (count - 1) * 0.36 + 0.17
-    d.box("li", x - 0.085, first - 0.1, x + 0.085, last + 0.1)
-    d.box("met1", x - 0.13, first - 0.06, x + 0.13, last + 0.06)
+    draw.box("li", x - 0.085, first - 0.1, x + 0.085, last + 0.1)
+    draw.box("met1", x - 0.13, first - 0.06, x + 0.13, last + 0.06)
     return first - 0.06, last + 0.06
 
 
-def mosfet(d, kind, x0, yb, width, length, strips, fingers):
+def mosfet(draw, kind, x0, yb, width, length, strips, fingers):
     """Fingers on one diffusion, from x0 with its lower edge at yb. Returns the end x, each strip as
     (net, x, top of its met1) and each finger as (net, x, bottom of its met1)."""
     assert len(strips) == len(fingers) + 1
     x1 = x0 + len(strips) * CONTACT + len(fingers) * length
-    d.box("diff", x0, yb, x1, yb + width)
-    d.box("nsdm" if kind == "n" else "psdm", x0 - 0.125, yb - 0.125, x1 + 0.125, yb + width + 0.125)
+    draw.box("diff", x0, yb, x1, yb + width)
+    draw.box("nsdm" if kind == "n" else "psdm", x0 - 0.125, yb - 0.125, x1 + 0.125, yb + width + 0.125)
     drains, gates = [], []
     for n, net in enumerate(strips):
         x = x0 + n * (CONTACT + length) + CONTACT / 2
-        _, top = contact_column(d, x, yb, yb + width, 0.06)
+        _, top = contact_column(draw, x, yb, yb + width, 0.06)
         drains.append((net, x, top))
     low, high = yb - GATE_CUT[0], yb - GATE_CUT[1]
     for n, net in enumerate(fingers):
         left = x0 + CONTACT + n * (CONTACT + length)
         x = left + length / 2
-        d.box("poly", left, low - 0.08, left + length, yb + width + 0.13)
+        draw.box("poly", left, low - 0.08, left + length, yb + width + 0.13)
         if length < 0.33:
-            d.box("poly", x - 0.135, low - 0.08, x + 0.135, high + 0.08)
-        d.box("licon", x - 0.085, low, x + 0.085, high)
-        d.box("li", x - 0.085, low - 0.1, x + 0.085, high + 0.1)
-        d.box("mcon", x - 0.085, low, x + 0.085, high)
-        d.box("met1", x - 0.13, low - 0.06, x + 0.13, high + 0.06)
+            draw.box("poly", x - 0.135, low - 0.08, x + 0.135, high + 0.08)
+        draw.box("licon", x - 0.085, low, x + 0.085, high)
+        draw.box("li", x - 0.085, low - 0.1, x + 0.085, high + 0.1)
+        draw.box("mcon", x - 0.085, low, x + 0.085, high)
+        draw.box("met1", x - 0.13, low - 0.06, x + 0.13, high + 0.06)
         gates.append((net, x, low - 0.06))
-    d.box("npc", gates[0][1] - 0.185, low - 0.1, gates[-1][1] + 0.185, high + 0.1)
+    draw.box("npc", gates[0][1] - 0.185, low - 0.1, gates[-1][1] + 0.185, high + 0.1)
     return x1, drains, gates
 
 
-def tie(d, kind, x0, yb, height):
+def tie(draw, kind, x0, yb, height):
     """A substrate tie (kind "n" row) or well tie (kind "p" row); returns its end x and its column."""
     x1 = x0 + 0.41
     implant = "psdm" if kind == "n" else "nsdm"
-    d.box("tap", x0, yb, x1, yb + height)
-    d.box(implant, x0 - 0.125, yb - 0.125, x1 + 0.125, yb + height + 0.125)
-    _, top = contact_column(d, x0 + 0.205, yb, yb + height, 0.12)
+    draw.box("tap", x0, yb, x1, yb + height)
+    draw.box(implant, x0 - 0.125, yb - 0.125, x1 + 0.125, yb + height + 0.125)
+    _, top = contact_column(draw, x0 + 0.205, yb, yb + height, 0.12)
     return x1, x0 + 0.205, top
 
 
 # MIM CAPACITOR
 
-def plate(d, x0, y0, side, tab, strap):
+def plate(draw, x0, y0, side, tab, strap):
     """A capm square on its met3 bottom plate. The bottom plate reaches out MIM_TAB on the side tab
     for its via2; the top plate is reached by a row of via3 along the side strap, under a met4 strap
     that keeps off the rest of the plate. Returns the capm's box."""
     x1, y1 = x0 + side, y0 + side
-    d.box("capm", x0, y0, x1, y1)
+    draw.box("capm", x0, y0, x1, y1)
     grow = {edge: 0.14 for edge in "lrbt"}
     grow[tab] = MIM_TAB
-    d.box("met3", x0 - grow["l"], y0 - grow["b"], x1 + grow["r"], y1 + grow["t"])
+    draw.box("met3", x0 - grow["l"], y0 - grow["b"], x1 + grow["r"], y1 + grow["t"])
     count = int((side - 0.8) / 1.2) + 1
     start = grid((side - (count - 1) * 1.2) / 2)
     inner = 0.24  # via3 centre from the capm's edge
@@ -201,9 +199,9 @@ def plate(d, x0, y0, side, tab, strap):
         along = start + 1.2 * k
         x, y = {"l": (x0 + inner, y0 + along), "r": (x1 - inner, y0 + along),
                 "b": (x0 + along, y0 + inner), "t": (x0 + along, y1 - inner)}[strap]
-        d.square("via3", x, y, 0.2)
+        draw.square("via3", x, y, 0.2)
     reach = inner + 0.165
-    d.box("met4", *{"l": (x0, y0 + 0.3, x0 + reach, y1 - 0.3), "r": (x1 - reach, y0 + 0.3, x1, y1 - 0.3),
+    draw.box("met4", *{"l": (x0, y0 + 0.3, x0 + reach, y1 - 0.3), "r": (x1 - reach, y0 + 0.3, x1, y1 - 0.3),
                     "b": (x0 + 0.3, y0, x1 - 0.3, y0 + reach), "t": (x0 + 0.3, y1 - reach, x1 - 0.3, y1)}[strap])
     return x0, y0, x1, y1
 
@@ -239,7 +237,7 @@ class Array:
         return self.y0 + PITCH_Y * SITES
 
 
-def draw_array(d, array):
+def draw_array(draw, array):
     """Units with their bottom-plate via2, com strips in the gaps between columns, bit-line tracks under
     the columns, and the bus channel below under a vss shield. Returns the strips' x, the vss bus, and
     the bit ports."""
@@ -247,27 +245,27 @@ def draw_array(d, array):
     for (i, j), net in array.net.items():
         cx, cy = array.centre(i, j)
         half = (HALF_UNIT if net == "bh" else UNIT) / 2
-        d.box("capm", cx - half, cy - half, cx + half, cy + half)
-        d.box("met3", cx - PLATE[0], cy - PLATE[1], cx + PLATE[0], cy + PLATE[2])
-        d.square("via2", cx + array.slot[i, net], cy - 1.1, 0.2)
+        draw.box("capm", cx - half, cy - half, cx + half, cy + half)
+        draw.box("met3", cx - PLATE[0], cy - PLATE[1], cx + PLATE[0], cy + PLATE[2])
+        draw.square("via2", cx + array.slot[i, net], cy - 1.1, 0.2)
         tops[i, net] = max(tops.get((i, net), cy), cy)
         if net == "vss":
             # dummy: top plate tied to its own bottom plate
             x = cx + half - 0.24
-            d.square("via3", x, cy - half + 0.24, 0.2)
-            d.square("via3", x, cy - 1.1, 0.2)
-            d.box("met4", x - 0.165, cy - 1.265, x + 0.165, cy - half + 0.405)
+            draw.square("via3", x, cy - half + 0.24, 0.2)
+            draw.square("via3", x, cy - 1.1, 0.2)
+            draw.box("met4", x - 0.165, cy - 1.265, x + 0.165, cy - half + 0.405)
         else:
             # top plate: a via3 by the capm's side, and a met4 stub out to the strip that the column
             # shares with its neighbour
             way = 1 if i % 2 else -1
             edge = cx + way * (half - 0.24)
-            d.square("via3", edge, cy, 0.2)
-            d.box("met4", edge - way * 0.165, cy - 0.165, cx + way * (PITCH_X / 2 - 0.15), cy + 0.165)
+            draw.square("via3", edge, cy, 0.2)
+            draw.box("met4", edge - way * 0.165, cy - 0.165, cx + way * (PITCH_X / 2 - 0.15), cy + 0.165)
     strips = [array.centre(i, 0)[0] + PITCH_X / 2 for i in range(1, SITES - 1, 2)]
     low = array.centre(0, 1)[1] - 0.165
     for x in strips:
-        d.box("met4", x - 0.15, low, x + 0.15, array.top() + 0.3)
+        draw.box("met4", x - 0.15, low, x + 0.15, array.top() + 0.3)
 
     # CHANNEL
     # Buses run in met1 below the array, and each column's tracks drop to them in met2. The met3
@@ -277,32 +275,32 @@ def draw_array(d, array):
     spans = {}
     for (i, net), top in tops.items():
         x = array.centre(i, 0)[0] + array.slot[i, net]
-        d.box("met2", x - 0.14, bus_y[net] - 0.16, x + 0.14, top - 1.1 + 0.185)
-        d.square("via", x, bus_y[net], 0.15)
+        draw.box("met2", x - 0.14, bus_y[net] - 0.16, x + 0.14, top - 1.1 + 0.185)
+        draw.square("via", x, bus_y[net], 0.15)
         low, high = spans.get(net, (x, x))
         spans[net] = (min(low, x), max(high, x))
         if net == "vss":
-            d.square("via2", x, channel_top - 0.2, 0.2)
+            draw.square("via2", x, channel_top - 0.2, 0.2)
     bottom = bus_y[BUSES[-1]] - 0.6
-    d.box("met3", array.x0, bottom + 0.2, array.right(), channel_top)
+    draw.box("met3", array.x0, bottom + 0.2, array.right(), channel_top)
 
     # PORTS in the gaps between columns, down to the channel's lower edge
     ports = {}
     for k, net in enumerate(BUSES[1:]):
         x = grid(array.x0 + PITCH_X * (2 + k))
-        d.box("met2", x - 0.14, bottom, x + 0.14, bus_y[net] + 0.16)
-        d.square("via", x, bus_y[net], 0.15)
+        draw.box("met2", x - 0.14, bottom, x + 0.14, bus_y[net] + 0.16)
+        draw.square("via", x, bus_y[net], 0.15)
         ports[net] = (x, bottom + 0.1)
         spans[net] = (min(spans[net][0], x), max(spans[net][1], x))
     spans["vss"] = (spans["vss"][0], array.right() + 0.7)
     for net, (low, high) in spans.items():
-        d.box("met1", low - 0.2, bus_y[net] - 0.15, high + 0.2, bus_y[net] + 0.15)
+        draw.box("met1", low - 0.2, bus_y[net] - 0.15, high + 0.2, bus_y[net] + 0.15)
     return strips, (array.right() + 0.7, bus_y["vss"]), ports, bottom
 
 
 # OTA
 
-def draw_ota(d, x0, y0):
+def draw_ota(draw, x0, y0):
     """Rows of fingers with met2 tracks in the channels between them, each track joined to its net's
     met1 line in the spine on the left. Returns the spine's x of each net, its y span, and the top."""
     spine = {net: grid(x0 + SPINE_PITCH * k) for k, net in enumerate(SPINE)}
@@ -337,21 +335,21 @@ def draw_ota(d, x0, y0):
         height = max(max(group[0] for group in groups if group != "tie"), 0.41)
         supply = "vss" if kind == "n" else "vdd"
         implant = "nsdm" if kind == "n" else "psdm"
-        x, tx, ttop = tie(d, kind, left, yb, height)
+        x, tx, ttop = tie(draw, kind, left, yb, height)
         waiting = [(supply, tx, ttop)]
         x += 0.7
         start = x
         for group in groups + ["tie"]:
             if group == "tie":
                 # one implant over the groups since the last tie
-                d.box(implant, start - 0.125, yb - 0.125, x - 0.375, yb + height + 0.125)
-                x, tx, ttop = tie(d, kind, x + 0.2, yb, height)
+                draw.box(implant, start - 0.125, yb - 0.125, x - 0.375, yb + height + 0.125)
+                x, tx, ttop = tie(draw, kind, x + 0.2, yb, height)
                 waiting.append((supply, tx, ttop))
                 x += 0.7
                 start = x
                 continue
             w, l, strips, fingers = group
-            x, drains, gates = mosfet(d, kind, x, yb, w, l, strips, fingers)
+            x, drains, gates = mosfet(draw, kind, x, yb, w, l, strips, fingers)
             waiting += [drain for drain in drains if drain[0] in spine]
             runs += [(net, gx, low, level["down", net]) for net, gx, low in gates]
             x += 0.5
@@ -364,10 +362,10 @@ def draw_ota(d, x0, y0):
     ends = {}
     for net, x, start, ty in runs:
         if ty > start:
-            d.box("met1", x - 0.13, start - 0.2, x + 0.13, ty + 0.16)
+            draw.box("met1", x - 0.13, start - 0.2, x + 0.13, ty + 0.16)
         else:
-            d.box("met1", x - 0.13, ty - 0.16, x + 0.13, start + 0.2)
-        d.square("via", x, ty, 0.15)
+            draw.box("met1", x - 0.13, ty - 0.16, x + 0.13, start + 0.2)
+        draw.square("via", x, ty, 0.15)
         ends.setdefault((net, ty), []).append(x)
 
     # TRACKS to the spine, in met2
@@ -376,83 +374,82 @@ def draw_ota(d, x0, y0):
         xs = ends.get((net, ty), [])
         if not xs:
             continue
-        d.box("met2", spine[net] - 0.16, ty - 0.13, max(xs) + 0.16, ty + 0.13)
-        d.square("via", spine[net], ty, 0.15)
+        draw.box("met2", spine[net] - 0.16, ty - 0.13, max(xs) + 0.16, ty + 0.13)
+        draw.square("via", spine[net], ty, 0.15)
         low, high = span.get(net, (ty, ty))
         span[net] = (min(low, ty), max(high, ty))
 
-    d.box("nwell", min(w[0] for w in wells), min(w[1] for w in wells), max(w[2] for w in wells), max(w[3] for w in wells))
+    draw.box("nwell", min(w[0] for w in wells), min(w[1] for w in wells), max(w[2] for w in wells), max(w[3] for w in wells))
     return spine, span, y
 
 
-def spine_line(d, x, y1, y2):
-    d.box("met1", x - 0.13, min(y1, y2) - 0.2, x + 0.13, max(y1, y2) + 0.2)
+def spine_line(draw, x, y1, y2):
+    draw.box("met1", x - 0.13, min(y1, y2) - 0.2, x + 0.13, max(y1, y2) + 0.2)
 
 
 def main(path):
-    d = Drawing("charge_amp")
+    draw = Drawing("charge_amp")
     array = Array(0.0, 0.0)
-    strips, vss_end, bit_ports, channel_bottom = draw_array(d, array)
+    strips, vss_end, bit_ports, channel_bottom = draw_array(draw, array)
 
     # FEEDBACK CAPACITOR, its bottom plate (out) reaching right for its via2, and its top plate
     # strapped along the top edge up to the com bus above the array
-    cfb = plate(d, grid(array.right() + 1.7), grid(array.y0 + array.top() / 2 - CFB / 2), CFB, "r", "t")
+    cfb = plate(draw, grid(array.right() + 1.7), grid(array.y0 + array.top() / 2 - CFB / 2), CFB, "r", "t")
     com_y = grid(array.top() + 0.6)
-    d.box("met4", strips[0] - 0.2, com_y - 0.3, cfb[2] - 0.3, com_y + 0.3)
-    d.box("met4", cfb[0] + 0.3, cfb[3] - 0.4, cfb[0] + 1.3, com_y)
+    draw.box("met4", cfb[0] + 0.3, cfb[3] - 0.4, cfb[0] + 1.3, com_y)
 
     # HOLD CAPACITOR under CFB, its bottom plate (vss) reaching up, its top plate strapped on the right
-    hold = plate(d, cfb[0], grid(cfb[1] - 0.14 - 1.4 - MIM_TAB - CHOLD), CHOLD, "t", "r")
+    hold = plate(draw, cfb[0], grid(cfb[1] - 0.14 - 1.4 - MIM_TAB - CHOLD), CHOLD, "t", "r")
 
     # OTA to the right of CFB, its top 2 um below CFB's
     ota_x0 = grid(cfb[2] + MIM_TAB + 2.0)
     ota_y0 = grid(cfb[3] - 2.0 - draw_ota(Drawing("scratch"), 0, 0)[2])
-    spine, span, ota_top = draw_ota(d, ota_x0, ota_y0)
+    spine, span, ota_top = draw_ota(draw, ota_x0, ota_y0)
 
     # OUT: CFB's tab to the spine above the OTA
     out_y = grid(ota_top + 0.6)
     for k in range(3):
-        d.square("via2", cfb[2] + 0.26, out_y - 0.6 * k, 0.2)
-    d.box("met2", cfb[2] + 0.04, out_y - 1.4, cfb[2] + 0.41, out_y + 0.2)
-    d.box("met2", cfb[2] + 0.04, out_y - 0.13, spine["out"] + 0.16, out_y + 0.13)
-    d.square("via", spine["out"], out_y, 0.15)
-    spine_line(d, spine["out"], out_y, span["out"][0])
+        draw.square("via2", cfb[2] + 0.26, out_y - 0.6 * k, 0.2)
+    draw.box("met2", cfb[2] + 0.04, out_y - 1.4, cfb[2] + 0.41, out_y + 0.2)
+    draw.box("met2", cfb[2] + 0.04, out_y - 0.13, spine["out"] + 0.16, out_y + 0.13)
+    draw.square("via", spine["out"], out_y, 0.15)
+    spine_line(draw, spine["out"], out_y, span["out"][0])
 
-    # COM: the bus above the array on to the spine
-    d.box("met4", cfb[2] - 0.5, com_y - 0.3, spine["com"] + 0.25, com_y + 0.3)
-    via_stack(d, spine["com"], com_y, "met1", "met4")
-    spine_line(d, spine["com"], com_y, span["com"][0])
+    # COM: the bus above the array and CFB on to the spine
+    draw.box("met4", strips[0] - 0.2, com_y - 0.3, spine["com"] + 0.25, com_y + 0.3)
+    via_stack(draw, spine["com"], com_y, "met1", "met4")
+    spine_line(draw, spine["com"], com_y, span["com"][0])
 
     # BOTTOM CONNECTIONS below the OTA: vss, vhold and the ports
     vss_y = grid(ota_y0 - 0.6)
     hold_y = grid(ota_y0 - 1.4)
     port_y = grid(ota_y0 - 2.4)
-    d.box("met1", vss_end[0] - 0.2, vss_end[1] - 0.15, vss_end[0] + 0.2, vss_end[1] + 0.15)
-    d.box("met2", vss_end[0] - 0.16, vss_y - 0.13, vss_end[0] + 0.16, vss_end[1] + 0.16)
-    d.square("via", vss_end[0], vss_end[1], 0.15)
-    d.box("met2", vss_end[0] - 0.16, vss_y - 0.13, spine["vss"] + 0.16, vss_y + 0.13)
-    d.square("via", spine["vss"], vss_y, 0.15)
+    draw.box("met1", vss_end[0] - 0.2, vss_end[1] - 0.15, vss_end[0] + 0.2, vss_end[1] + 0.15)
+    draw.box("met2", vss_end[0] - 0.16, vss_y - 0.13, vss_end[0] + 0.16, vss_end[1] + 0.16)
+    draw.square("via", vss_end[0], vss_end[1], 0.15)
+    draw.box("met2", vss_end[0] - 0.16, vss_y - 0.13, spine["vss"] + 0.16, vss_y + 0.13)
+    draw.square("via", spine["vss"], vss_y, 0.15)
     for k in range(4):
-        via_stack(d, hold[0] + 2 + 4 * k, hold[3] + 0.25, "met2", "met3")
-        d.box("met2", hold[0] + 2 + 4 * k - 0.16, hold[3] + 0.25, hold[0] + 2 + 4 * k + 0.16, vss_y)
+        via_stack(draw, hold[0] + 2 + 4 * k, hold[3] + 0.25, "met2", "met3")
+        draw.box("met2", hold[0] + 2 + 4 * k - 0.16, hold[3] + 0.25, hold[0] + 2 + 4 * k + 0.16, vss_y)
 
-    d.box("met4", hold[2] - 0.405, hold_y - 0.25, spine["vhold"] + 0.25, hold_y + 0.25)
-    via_stack(d, spine["vhold"], hold_y, "met1", "met4")
+    draw.box("met4", hold[2] - 0.405, hold_y - 0.25, spine["vhold"] + 0.25, hold_y + 0.25)
+    via_stack(draw, spine["vhold"], hold_y, "met1", "met4")
 
     for net in SPINE:
         if net in span:
-            spine_line(d, spine[net], span[net][0], span[net][1])
+            spine_line(draw, spine[net], span[net][0], span[net][1])
     for net in ["vss", "vdd", "vcm", "s2", "s2b", "ib", "pd", "pdb", "vhold"]:
-        spine_line(d, spine[net], port_y, span[net][0])
+        spine_line(draw, spine[net], port_y, span[net][0])
 
     # LABELS
     for net in ["vss", "vdd", "vcm", "s2", "s2b", "ib", "pd", "pdb"]:
-        d.label("met1", net, spine[net], port_y - 0.1)
-    d.label("met1", "out", spine["out"], out_y)
-    d.label("met4", "com", strips[0], com_y)
+        draw.label("met1", net, spine[net], port_y - 0.1)
+    draw.label("met1", "out", spine["out"], out_y)
+    draw.label("met4", "com", strips[0], com_y)
     for net, (x, y) in bit_ports.items():
-        d.label("met2", net, x, y)
-    d.write(Path(path))
+        draw.label("met2", net, x, y)
+    draw.write(Path(path))
 
 
 if __name__ == "__main__":
