@@ -35,11 +35,11 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # WHOLE MACRO AT TYPICAL
-typical: rtl
+typical: rtl layout
 	signoff sim signoff/canal.toml chain --corner tt
 
 # SIGN-OFF
-signoff: rtl
+signoff: rtl layout
 	signoff run signoff/canal.toml
 
 clean:

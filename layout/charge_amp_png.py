@@ -1,4 +1,4 @@
-"""Draws doc/charge_amp-layout.png, the picture of the core in the layout note, from the built GDS."""
+# Generates doc/charge_amp-layout.png, the picture in doc/layout.md, from the built GDS (make picture).
 
 import os
 import sys
