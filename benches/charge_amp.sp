@@ -28,15 +28,16 @@ rs2b s2bs s2b 1k
 
 * PLATES AND TRIM LINES
 * Each goes between vss and the 0.6 V reference through 1 kOhm, as its driver does:
-* plate_p and b5 in s1, plate_n and the zero group in s2, a few ns inside the phase.
-* The trim code is 32 and the half unit is idle.
-vpp pps 0 pulse(0 0.6 50.11u 5n 5n 49.77u 100u)
+* plate_p and b5 in s1, plate_n and the zero group in s2. Like the drivers, each
+* edge comes after the phase edge that causes it, so plate_n and bz fall after the
+* reset has opened. The trim code is 32 and the half unit is idle.
+vpp pps 0 pulse(0 0.6 50.13u 5n 5n 49.795u 100u)
 rpp pps plate_p 1k
-vb5 b5s 0 pulse(0 0.6 50.11u 5n 5n 49.77u 100u)
+vb5 b5s 0 pulse(0 0.6 50.13u 5n 5n 49.795u 100u)
 rb5 b5s b5 1k
-vpn pns 0 pulse(0.6 0 49.885u 5n 5n 50.215u 100u)
+vpn pns 0 pulse(0.6 0 49.93u 5n 5n 50.195u 100u)
 rpn pns plate_n 1k
-vbz bzs 0 pulse(0.6 0 49.885u 5n 5n 50.215u 100u)
+vbz bzs 0 pulse(0.6 0 49.93u 5n 5n 50.195u 100u)
 rbz bzs bz 1k
 vlow lows 0 0
 rb0 lows b0 1k

@@ -73,6 +73,10 @@ SPINE = ["vss", "vdd", "vcm", "s2", "s2b", "ib", "pd", "pdb", "vhold", "com", "o
 SPINE_PITCH = 0.5
 TRACK_PITCH = 0.44
 
+# A vss track runs between these pairs. A kick on vhold reaches the output five times over, through
+# the integrator's noise gain, so s2 beside vhold alone moved the output by 9 mV.
+SHIELDED = [({"vhold"}, {"s2", "s2b", "vcm"}), ({"com"}, {"s2", "s2b"})]
+
 
 def nm(value):
     dbu = round(value * 1000)
@@ -317,17 +321,30 @@ def draw_ota(draw, x0, y0):
     def finger_nets(row):
         return list(dict.fromkeys(n for group in row[1] if group != "tie" for n in group[3]))
 
-    y, runs, tracks, wells, waiting = y0, [], [], [], []
+    def shielded(entries):
+        order = entries[:1]
+        for entry in entries[1:]:
+            pair = {order[-1][1], entry[1]}
+            if any(pair & quiet and pair & noisy for quiet, noisy in SHIELDED):
+                order.append((entry[0], "shield"))
+            order.append(entry)
+        return order
+
+    y, runs, tracks, shields, wells, waiting = y0, [], [], [], [], []
     for r in range(len(rows) + 1):
-        below = strip_nets(rows[r - 1]) if r else []
-        above = finger_nets(rows[r]) if r < len(rows) else []
+        below = [("up", net) for net in strip_nets(rows[r - 1])] if r else []
+        above = [("down", net) for net in finger_nets(rows[r])] if r < len(rows) else []
+        order = shielded(below + above)
         level = {}
-        for k, net in enumerate(below + above):
-            gap = 0 if k < len(below) else 0.2  # runs from above and below never meet
-            level["up" if k < len(below) else "down", net] = grid(y + 0.35 + TRACK_PITCH * k + gap)
-        tracks += [(net, ty) for (_, net), ty in level.items()]
+        for k, entry in enumerate(order):
+            gap = 0 if entry[0] == "up" else 0.2  # runs from above and below never meet
+            level[entry if entry[1] != "shield" else (k, "shield")] = grid(y + 0.35 + TRACK_PITCH * k + gap)
+        for k, entry in enumerate(order):
+            if entry[1] == "shield":
+                shields.append((level[k, "shield"], [(net, level[way, net]) for way, net in (order[k - 1], order[k + 1])]))
+        tracks += [(net, ty) for (way, net), ty in level.items() if net != "shield"]
         runs += [(net, x, top, level["up", net]) for net, x, top in waiting]
-        y = grid(y + 0.8 + TRACK_PITCH * len(below + above))
+        y = grid(y + 0.8 + TRACK_PITCH * len(order))
         if r == len(rows):
             break
         kind, groups = rows[r]
@@ -369,7 +386,7 @@ def draw_ota(draw, x0, y0):
         ends.setdefault((net, ty), []).append(x)
 
     # TRACKS to the spine, in met2
-    span = {}
+    span, reach = {}, {}
     for net, ty in tracks:
         xs = ends.get((net, ty), [])
         if not xs:
@@ -378,6 +395,15 @@ def draw_ota(draw, x0, y0):
         draw.square("via", spine[net], ty, 0.15)
         low, high = span.get(net, (ty, ty))
         span[net] = (min(low, ty), max(high, ty))
+        reach[net, ty] = max(xs)
+
+    # SHIELDS as long as the longer of their neighbours
+    for ty, neighbours in shields:
+        end = max(reach.get(neighbour, spine["vss"]) for neighbour in neighbours)
+        draw.box("met2", spine["vss"] - 0.16, ty - 0.13, end + 0.16, ty + 0.13)
+        draw.square("via", spine["vss"], ty, 0.15)
+        low, high = span["vss"]
+        span["vss"] = (min(low, ty), max(high, ty))
 
     draw.box("nwell", min(w[0] for w in wells), min(w[1] for w in wells), max(w[2] for w in wells), max(w[3] for w in wells))
     return spine, span, y

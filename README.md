@@ -38,9 +38,9 @@ were taken before the core was drawn. Whole-chain runs use scaled clocks
 | residual_offset | at most 25 fF | 36 fF nominal at tt, up to 113 fF (tt), 104 fF (ss_cold), 207 fF (ff_hot) over 10 mismatch samples: **missed, pending** | tt, ss_cold, ff_hot | calibration, in the CI run of `signoff run` |
 | offset_untrimmed (printed) | | -19 to 77 fF over the tt samples | tt | calibration, dev run |
 | wakeup | at most 3 ms | 1.68 ms | tt, ss_cold | calibration, in the CI run |
-| trim_lsb | at most 8 fF | 7.40 fF worst, extracted core | tt at 1.62/1.98 V, 0/70 C | trim, `signoff sim ... trim --corner tt` |
-| trim_range | at least 200 fF | 211.3 fF worst, extracted core | tt at 1.62/1.98 V, 0/70 C | trim, same run |
-| cv_gain (signoff/charge_amp.toml) | 0.20 to 0.285 mV/fF | 0.2136 to 0.2707 mV/fF, extracted core | tt, ss_cold, ff_hot | gain, `signoff run signoff/charge_amp.toml` |
+| trim_lsb | at most 8 fF | 7.36 fF worst, extracted core | tt at 1.62/1.98 V, 0/70 C | trim, `signoff sim ... trim --corner tt` |
+| trim_range | at least 200 fF | 207.1 fF worst, extracted core | tt at 1.62/1.98 V, 0/70 C | trim, same run |
+| cv_gain (signoff/charge_amp.toml) | 0.20 to 0.285 mV/fF | 0.2132 to 0.2698 mV/fF, extracted core | tt, ss_cold, ff_hot | gain, `signoff run signoff/charge_amp.toml` |
 | active_current | at most 20 uA | 8.9 uA | tt | chain, dev run before R was retuned from 1.2 to 1.14 MOhm |
 | powerdown_current | at most 200 nA | 5.2 nA | ff_hot | powerdown, dev run |
 | phase_margin | at least 60 deg | 69.6 deg worst of 17 loops (output stage at 0.1 uA) | tt, ss_cold, ff_hot | stability, dev runs |

@@ -22,6 +22,9 @@ and channels need about 58 by 47 um.
   rows, and the spine carries the ports vss, vdd, vcm, s2, s2b, ib, pd and pdb down to the cell's lower edge.
 - com runs in met4 along the top of the array and CFB to the spine. out leaves CFB's bottom plate through
   via2 on its right side, and vhold leaves the hold capacitor's top plate through a met4 strap.
+- In the OTA's channels a vss track runs between vhold and any of s2, s2b and vcm, and between com and s2
+  or s2b. A kick on vhold reaches the output five times over through the integrator's noise gain, and
+  1.3 fF from s2 alone had moved the output by 9 mV.
 
 Matched devices are placed as follows.
 
@@ -82,14 +85,19 @@ the 32 units of b5), which only makes the effective unit a little larger.
 |---|---|---|
 | DRC, KLayout deck and Magic | no violation | `signoff run signoff/charge_amp.toml` |
 | LVS | 125 devices and 18 ports match | same run |
-| wiring (charge_amp.wiring_fF) | 612 fF | same run |
+| wiring (charge_amp.wiring_fF) | 624.5 fF | same run |
 | area (bounding box) | 8964 um² | same run |
-| C-to-V gain, extracted | 0.2394 (tt), 0.2136 (ss_cold), 0.2707 (ff_hot) mV/fF, row cv_gain 0.20 to 0.285 | same run, bench gain |
+| C-to-V gain, extracted | 0.2391 (tt), 0.2132 (ss_cold), 0.2698 (ff_hot) mV/fF, row cv_gain 0.20 to 0.285 | same run, bench gain |
 | layout fault trim_map_slip | caught by LVS | same run |
 | bit line to com, extracted | 0.23 fF (b0), 0.43 fF (b1), 6.2 fF (b5) | `signoff extract signoff/charge_amp.toml charge_amp` |
-| com to out wiring, extracted | 9.5 fF, 0.4 % of CFB | same extraction |
-| trim_lsb, extracted core, tt | 7.13 fF at 1.8 V and 27 C, worst 7.40 fF at 1.62 V and 0 C | `signoff sim -j 2 signoff/canal.toml trim --corner tt` |
-| trim_range, extracted core, tt | 211.9 fF at 1.8 V and 27 C, worst 211.3 fF at 1.62 V and 70 C | same run |
+| com to out wiring, extracted | 9.7 fF, 0.4 % of CFB | same extraction |
+| vhold to s2, s2b and vcm, extracted | 0.18, 0.09 and 1.2 fF | same extraction |
+| trim_lsb, extracted core, tt | 7.11 fF at 1.8 V and 27 C, worst 7.36 fF at 1.62 V and 0 C | `signoff sim -j 2 signoff/canal.toml trim --corner tt` |
+| trim_range, extracted core, tt | 213.9 fF at 1.8 V and 27 C, worst 207.1 fF at 1.62 V and 70 C | same run |
+| trim_lsb_corners, trim_range_corners (printed) | 9.65 fF at ss_cold, 174.1 fF at ff_hot | `signoff sim -j 1 signoff/canal.toml trim --corner ss_cold,ff_hot`, before the vhold shield |
+| whole chain, extracted core, tt | 2.383 nA/fF, rest 1.036 uA, supply 8.96 uA, ready at 1.65 ms | `signoff sim -j 1 signoff/canal.toml chain --corner tt` |
+| whole chain, schematic, tt | 2.417 nA/fF, rest 1.062 uA, supply 8.98 uA, ready at 1.65 ms | same with `--schematic` |
+| powerdown_current, extracted core, ff_hot | 5.25 nA | `signoff sim -j 1 signoff/canal.toml powerdown --corner ff_hot`, before the vhold shield |
 
 The C-to-V gain follows vref over CFB (0.24 mV/fF nominal) and moves with the MIM corner. Its window holds at
 the corners with 5 % to spare. A CFB 10 % small fails it at ff_hot, one 10 % large fails it at ss_cold, and a

@@ -7,5 +7,5 @@ Cause: the wiring from each unit's bottom plate to com adds about 0.21 fF to the
 step between adjacent codes reads a few percent above the mean step at the low supply.
 
 Fix: every unit went from 1.72 to 1.67 um and the half unit from 1.17 to 1.14 um, in the schematic and the
-layout. The extracted LSB is now 7.13 fF at 1.8 V and 27 C and 7.40 fF at its worst point, and the range is
-211.3 fF at its worst point.
+layout. The extracted LSB is now 7.11 fF at 1.8 V and 27 C and 7.36 fF at its worst point, and the range is
+207.1 fF at its worst point.
