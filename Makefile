@@ -1,9 +1,9 @@
 BUILD := build
 PYTHON ?= python3
 
-.PHONY: build rtl test typical signoff crossings clean
+.PHONY: build rtl layout picture test typical signoff crossings clean
 
-build: rtl
+build: rtl layout
 
 # RTL FOR COSIMULATION
 rtl: $(BUILD)/rtl/control.vvp
@@ -12,21 +12,39 @@ $(BUILD)/rtl/control.vvp: rtl/control.sv Makefile
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $<
 
+# CHARGE AMPLIFIER LAYOUT
+# The drawn OTA is ota.spice without the wire loads that stand in for its layout elsewhere.
+PYTHON_EXE ?= python3
+
+layout: $(BUILD)/gds/charge_amp.gds $(BUILD)/gds/ota_drawn.spice
+
+$(BUILD)/gds/charge_amp.gds: layout/charge_amp.py Makefile
+	mkdir -p $(@D)
+	$(PYTHON_EXE) $< $@
+
+$(BUILD)/gds/ota_drawn.spice: cells/ota.spice Makefile
+	mkdir -p $(@D)
+	sed '/^\* WIRE LOAD/,/^\.ends/{/^\.ends/!d}' $< > $@
+
+# PICTURE OF THE LAYOUT, committed with the note on the layout
+picture: $(BUILD)/gds/charge_amp.gds
+	$(PYTHON_EXE) layout/charge_amp_png.py $< doc/charge_amp-layout.png
+
 # TESTS OF THE MEASUREMENT CODE
 test:
 	$(PYTHON) -m pytest -q tests
 
 # WHOLE MACRO AT TYPICAL
-typical: rtl
+typical: rtl layout
 	signoff sim signoff/canal.toml chain --corner tt
 
 # SIGN-OFF
-signoff: rtl
+signoff: rtl layout
 	signoff run signoff/canal.toml
 
 # BENCHES AT THE CROSSINGS, OUTSIDE CI
 BENCHES ?=
-crossings: rtl
+crossings: rtl layout
 	$(PYTHON) -m meas.crossings $(BENCHES)
 
 clean:
