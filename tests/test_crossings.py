@@ -78,7 +78,7 @@ def test_config_adds_its_own_corners():
 
 def test_width_counts_side_by_side_variants():
     benches = {bench["name"]: bench for bench in read_config("benches/crossings.toml")["bench"]}
-    assert width(benches["step"]) == 2
+    assert width(benches["step"]) == 3
     assert width(benches["ota_ac"]) == 1 and width(benches["stability"]) == 1
     assert width({"command": "python3 -m meas.variants deck.sp a=1 a=2,b=3 a=4 && true"}) == 3
 
