@@ -155,3 +155,15 @@ testbench or run that now covers it.
        plateau turned out to be real: in l1 the low-pass drives the high-pass's C1 into a summing
        node that looks like 1/gm, and the loop's phase stays between -15 and -65 degrees there.
      - stability (every loop at tt, ss_cold and ff_hot); tests/test_loop.py
+   * - 22
+     - Bit 0 of the trim array was a 6.99 fF unit against the 8 fF LSB limit, and a bit line under the
+       com mesh would add an estimated 1.9 to 3 fF to it and to the half unit. The schematic's MIM model
+       has no parasitics, so only the drawn core shows it.
+     - trim_lsb met on the schematic, missed on the drawn core
+     - Each unit reaches com through one via3 and a short stub into a strip shared by two columns, with
+       a vss track between the strip and the bit tracks, so every bit line sees about 0.21 fF per unit.
+       The units were shrunk to 1.67 um (half unit 1.14 um) after the first extraction gave 8.07 fF at
+       1.62 V and 0 C. trim, calibration and every other bench that holds charge_amp simulate the
+       extracted core.
+     - trim (extracted, tt over supply and temperature); calibration (extracted, 30 samples);
+       signoff/charge_amp.toml (DRC, LVS, cv_gain)
