@@ -75,9 +75,16 @@ The rows of the real-number model and the logic's own bench and flow are not bui
 After pd falls the bias and OTAs settle for four sensor cycles while the hold follows the high-pass stage in
 reset, so iout sits at its rest. With cal_en high the SAR then tries bits 5 to 0, two sensor cycles each, with
 the plates static and the trim drivers running. A half-unit capacitor driven in antiphase during the search
-makes it round to the nearest code. Excitation then starts, the filter resets are released and ready rises,
-about 1.7 ms after pd falls. The hold is refreshed in every sensor cycle, and only the high-pass bleed runs on
-clk_hp. The comparator strobes only during the search, about 1 us after clk_s rises.
+makes it round to the nearest code. The comparator strobes only during the search, for about 50 ns about
+1 us after clk_s rises, and the logic takes its decision at the strobe's falling edge.
+
+Excitation is armed at the clk_s rising edge of the last decision and starts at the falling edge after it, so
+plate_n is at vref before the first transfer and that transfer moves both plates. Two rising edges later the
+low-pass is released and ready rises, about 1.8 ms after pd falls. The high-pass stays in reset, with the hold
+following it, until the second synchronised clk_hp tick after ready (50 ms at real clocks, 5 ms scaled), so
+iout leaves its rest only with signal. The hold is refreshed in every sensor cycle, and only the high-pass
+bleed runs on clk_hp. With cal_en low the same sequence starts at the fourth edge, with the trim at its zero
+code.
 
 Note for testbenches: pd must stay high over the first clk_s rising edge. The cosimulated logic misses a reset
 that is already high at time zero and takes it at that edge instead.
