@@ -18,7 +18,7 @@ xcs2 csn vss vss vdd vdd cs sky130_fd_sc_hd__inv_1
 * The comparator strobes only while the SAR runs, so it neither kicks the gain stage nor
 * draws current in normal operation. cal changes just after clk_s rises, so the strobes at
 * the two ends of the search are late or short; the logic never reads those.
-* The strobe comes about 1 us after clk_s rises, once the switching of the edge has settled
+* The strobe comes 0.5 to 0.75 us after clk_s rises, once the switching of the edge has settled
 * on the held gain-stage output.
 xrst cs cst vss sky130_fd_pr__res_high_po w=0.35 l=1100
 xcst cst vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22

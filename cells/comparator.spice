@@ -64,6 +64,10 @@ xm3 da db xa vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 
 xm4 db da xb vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm5 da db vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm6 db da vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 20 fF on each latch node slows the regeneration to a few ns, longer than the solver's
+* steps, which at 1.98 V still resolved the latch within one step of 1.7 ns.
+xcla da vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xclb db vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xm7 da ckd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xm8 db ckd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xm9 xa ckd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26

@@ -14,10 +14,11 @@ rclklp clklp_src clk_lp 1k
 vclkhp clkhp_src 0 pulse(0 {vdd} 400u 5n 5n 1.249995m 2.5m)
 rclkhp clkhp_src clk_hp 1k
 
-* Comparator stand-in. With KEEP = 0 the pattern reads 0 1 0 0 1 0 at the
-* decision edges (600 us to 1.6 ms), which must give trim = 45 (0b101101).
-vcmp cmp_src 0 pwl(0 0 750u 0 750.005u {vdd} 850u {vdd} 850.005u 0
-+ 1350u 0 1350.005u {vdd} 1450u {vdd} 1450.005u 0)
+* Comparator stand-in. The logic takes cmp at each strobe, about 0.6 us after a clk_s
+* rising edge, and uses it at the edge after. The pattern reads 0 1 0 0 1 0 for the
+* decisions taken at 600 us to 1.6 ms, which with KEEP = 1 must give trim = 18 (0b010010).
+vcmp cmp_src 0 pwl(0 0 650u 0 650.005u {vdd} 750u {vdd} 750.005u 0
++ 1250u 0 1250.005u {vdd} 1350u {vdd} 1350.005u 0)
 rcmp cmp_src cmp 10k
 
 * DEVICE UNDER TEST
@@ -27,7 +28,7 @@ xclk clk_s clk_lp clk_hp pd cal_en ready
 + ctl_clk ctl_rst ctl_cal_en ctl_clk_hp cmp
 + d_ready d_exc d_cal d_rst_lp d_rst_hp d_cr d_t0 d_t1 d_t2 d_t3 d_t4 d_t5
 + vdd 0 clock_gen
-xctl ctl_clk ctl_rst ctl_cal_en ctl_clk_hp cmp d_ready d_exc d_cal d_rst_lp d_rst_hp d_cr
+xctl ctl_clk ctl_rst ctl_cal_en ctl_clk_hp cmp strb d_ready d_exc d_cal d_rst_lp d_rst_hp d_cr
 + d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 control
 
 * LOADS
@@ -62,8 +63,8 @@ cready ready 0 1p
 
 .control
 save v(vdd) v(s1) v(s1b) v(s2) v(s2b) v(l1) v(l1b) v(l2) v(l2b) v(hd) v(hdb) v(hc) v(hcb)
-+ v(ready) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) i(vdd)
-tran 100n 4m
++ v(ready) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(strb) v(clk_s) i(vdd)
+tran 100n 11m
 let vsup = v(vdd)[0]
 let vlow = 0.25 * vsup
 let vmid = 0.5 * vsup
@@ -82,14 +83,22 @@ meas tran g5 trig v(l2) val=$&vlow fall=1 td=3.0m targ v(l1) val=$&vlow rise=1 t
 meas tran g6 trig v(l1) val=$&vlow fall=1 td=3.0m targ v(l2) val=$&vlow rise=1 td=3.0m
 meas tran g7 trig v(l2b) val=$&vhigh rise=1 td=3.0m targ v(l1b) val=$&vhigh fall=1 td=3.0m
 meas tran g8 trig v(l1b) val=$&vhigh rise=1 td=3.0m targ v(l2b) val=$&vhigh fall=1 td=3.0m
-meas tran g9 trig v(hc) val=$&vlow fall=1 td=2.5m targ v(hd) val=$&vlow rise=1 td=2.5m
-meas tran g10 trig v(hd) val=$&vlow fall=1 td=2.5m targ v(hc) val=$&vlow rise=1 td=2.5m
-meas tran g11 trig v(hcb) val=$&vhigh rise=1 td=2.5m targ v(hdb) val=$&vhigh fall=1 td=2.5m
-meas tran g12 trig v(hdb) val=$&vhigh rise=1 td=2.5m targ v(hcb) val=$&vhigh fall=1 td=2.5m
+meas tran g9 trig v(hc) val=$&vlow fall=1 td=8.5m targ v(hd) val=$&vlow rise=1 td=8.5m
+meas tran g10 trig v(hd) val=$&vlow fall=1 td=8.5m targ v(hc) val=$&vlow rise=1 td=8.5m
+meas tran g11 trig v(hcb) val=$&vhigh rise=1 td=8.5m targ v(hdb) val=$&vhigh fall=1 td=8.5m
+meas tran g12 trig v(hdb) val=$&vhigh rise=1 td=8.5m targ v(hcb) val=$&vhigh fall=1 td=8.5m
 let gap_s = min(min(g1, g2), min(g3, g4)) * 1e9
 let gap_l = min(min(g5, g6), min(g7, g8)) * 1e9
 let gap_h = min(min(g9, g10), min(g11, g12)) * 1e9
 meas tran s1_rise trig v(s1) val=$&v10 rise=1 td=3m targ v(s1) val=$&v90 rise=1 td=3m
+
+* STROBE
+meas tran strb_rise when v(strb)=$&vmid rise=2
+meas tran strb_fall when v(strb)=$&vmid fall=2
+meas tran clk_rise when v(clk_s)=$&vmid rise=1 td=400u
+let strobe_ns = (strb_fall - strb_rise) * 1e9
+let strobe_delay_us = (strb_rise - clk_rise) * 1e6
+print strobe_ns strobe_delay_us
 
 * WAKE-UP AND SAR
 meas tran ready_at when v(ready)=$&vmid rise=1

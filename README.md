@@ -75,8 +75,8 @@ The rows of the real-number model and the logic's own bench and flow are not bui
 After pd falls the bias and OTAs settle for four sensor cycles while the hold follows the high-pass stage in
 reset, so iout sits at its rest. With cal_en high the SAR then tries bits 5 to 0, two sensor cycles each, with
 the plates static and the trim drivers running. A half-unit capacitor driven in antiphase during the search
-makes it round to the nearest code. The comparator strobes only during the search, for about 50 ns about
-1 us after clk_s rises, and the logic takes its decision at the strobe's falling edge.
+makes it round to the nearest code. The comparator strobes only during the search, for 35 to 55 ns
+about 0.6 us after clk_s rises, and the logic takes its decision at the strobe's falling edge.
 
 Excitation is armed at the clk_s rising edge of the last decision and starts at the falling edge after it, so
 plate_n is at vref before the first transfer and that transfer moves both plates. Two rising edges later the

@@ -26,3 +26,8 @@ Fix:
   steps and regeneration starts from the difference built up by the input pair.
 - The comparator bench runs every sample twice, with the default step and with a 1 ns maximum step, and
   holds the decisions against each other and against the input's sign at 4 and 8 mV.
+
+At the crossings the bench still found one or two wrong decisions at +4 mV (ss at 1.98 V and 0 C, ff at
+1.98 V and 70 C with the passives high): the solver kept steps of 1.7 to 2.2 ns through the evaluation, and
+the faster latch at 1.98 V resolved within one of them. A 20 fF capacitor on each latch node (da, db) slows
+the regeneration to a few ns, and both crossings then agreed with the reference.
