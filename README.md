@@ -95,11 +95,11 @@ that is already high at time zero and takes it at that edge instead.
 |---|---|
 | cells/ | one SPICE file per block, and `canal.spice`, the top level that benches include |
 | rtl/control.sv | the control logic |
-| benches/ | ngspice testbenches of the sign-off configuration; `benches/dev/` holds block characterisation benches |
+| benches/ | ngspice testbenches of the sign-off configurations, `crossings.toml` for the crossings outside CI; `benches/dev/` holds block characterisation benches |
 | meas/ | measurement code used by the benches' scripts, with tests in `tests/` |
 | layout/ | the klayout.db script of the charge amplifier core, and the script of its picture |
 | signoff/ | `canal.toml`, the locked limits `canal.limits.toml`, `charge_amp.toml` for the drawn core, and `pending` |
-| doc/ | design review, high-pass leakage estimate, and notes on each design failure met (`doc/failures/`) |
+| doc/ | design review, layout note, figures at the crossings (`crossings.md`, generated), high-pass leakage estimate, and notes on each design failure met (`doc/failures/`) |
 
 ## Running
 
