@@ -117,3 +117,10 @@ def test_refuses_unknown_and_corner_free_benches(tmp_path):
         main(["nothing", "--no-run", "--out", str(tmp_path), "--doc", str(tmp_path / "doc.md")])
     with pytest.raises(MeasureError, match="corner-free"):
         main(["ratios", "--no-run", "--out", str(tmp_path), "--doc", str(tmp_path / "doc.md")])
+
+
+def test_report_names_the_drawn_cell(tmp_path):
+    logs(tmp_path, "startup", CASES / "startup.log", "ss_cold_hv", {})
+    doc = tmp_path / "crossings.md"
+    main(["startup", "--no-run", "--out", str(tmp_path), "--doc", str(doc)])
+    assert "except the drawn charge_amp, which is simulated from its extracted layout" in doc.read_text()
