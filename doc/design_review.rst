@@ -120,9 +120,9 @@ testbench or run that now covers it.
      - residual offset missed at most samples, for a reason outside the circuit
      - A strobe of about 50 ns. The SR latch holds the decision and the logic takes it at the strobe's
        falling edge. The StrongARM's tail turns on through an RC of about 5 ns, so the solver follows
-       the discharge.
-     - comparator (every sample against a 1 ns maximum-step run, and against the input's sign);
-       calibration at 30 samples
+       the discharge, and 20 fF on each latch node keeps the regeneration longer than its steps.
+     - comparator (against a 1 ns maximum-step run and the input's sign, 10 samples at tt, and ss_cold
+       at 1.98 V); calibration at 30 samples
    * - 16
      - gs_out - vcm railed at the first excited transfer (-904 mV at 1.749 ms) because only one plate
        moved, and the filters were released into it. iout rose from 1.07 to 1.46 uA at every wake-up,

@@ -26,33 +26,51 @@ logic is SystemVerilog, cosimulated in ngspice through d_cosim and Icarus Verilo
 
 ## Results
 
-Figures from single benches run through `signoff sim` (and, where the table says so, from the first CI run,
-which was stopped before it finished), at the corners of the specification (tt; ss, 1.62 V, 0 C, resistors
-and capacitors high; ff, 1.98 V, 70 C, resistors and capacitors low). The trim figures are from the extracted
-charge amplifier core (see `doc/layout.md`). The others are from the schematic with estimated wire loads and
-were taken before the core was drawn. Whole-chain runs use scaled clocks
-(clk_lp = clk_s = 10 kHz, clk_hp = 400 Hz).
+Every figure below comes from one run of `.ci/run` on a clean clone of commit f422cb4 (2026-12-22, 39.6
+minutes on 8 cores, ending SIGNOFF OPEN for `canal` and SIGNOFF PASS for `charge_amp`), at the corners of the
+specification (tt; ss_cold: ss, 1.62 V, 0 C, resistors and capacitors high; ff_hot: ff, 1.98 V, 70 C,
+resistors and capacitors low). The charge amplifier core is simulated from its extracted layout in every bench
+that holds it; the other blocks are schematics with estimated wire loads. signoff marks these rows "met on the
+schematic" because some blocks are schematic. Whole-chain runs use scaled clocks (clk_lp = clk_s = 10 kHz,
+clk_hp = 400 Hz).
 
-| row | limit | figure | corners | run |
+| row | limit | figure | corners | bench |
 |---|---|---|---|---|
-| residual_offset | at most 25 fF | 36 fF nominal at tt, up to 113 fF (tt), 104 fF (ss_cold), 207 fF (ff_hot) over 10 mismatch samples: **missed, pending** | tt, ss_cold, ff_hot | calibration, in the CI run of `signoff run` |
-| offset_untrimmed (printed) | | -19 to 77 fF over the tt samples | tt | calibration, dev run |
-| wakeup | at most 3 ms | 1.68 ms | tt, ss_cold | calibration, in the CI run |
-| trim_lsb | at most 8 fF | 7.36 fF worst, extracted core | tt at 1.62/1.98 V, 0/70 C | trim, `signoff sim ... trim --corner tt` |
-| trim_range | at least 200 fF | 207.1 fF worst, extracted core | tt at 1.62/1.98 V, 0/70 C | trim, same run |
-| cv_gain (signoff/charge_amp.toml) | 0.20 to 0.285 mV/fF | 0.2132 to 0.2698 mV/fF, extracted core | tt, ss_cold, ff_hot | gain, `signoff run signoff/charge_amp.toml` |
-| active_current | at most 20 uA | 8.9 uA | tt | chain, dev run before R was retuned from 1.2 to 1.14 MOhm |
-| powerdown_current | at most 200 nA | 5.2 nA | ff_hot | powerdown, dev run |
-| phase_margin | at least 60 deg | 69.1 deg worst of 17 loops (output stage in s1 at 0.1 uA, ss_cold), by voltage and current injection | tt, ss_cold, ff_hot | stability, `signoff sim ... stability` at each corner |
-| bias_startup | at most 3 ms | 0.90 ms (slow supply ramp), 0.008 ms (pd release) | tt, ss_cold, ff_hot | startup, dev runs |
-| chain_function | 1.875 to 3.125 nA/fF | 2.27 nA/fF | tt | chain, dev run before R was retuned (R sets the gain, so the figure moves by about +5 %) |
-| rest_current (printed) | | 1.05 uA | tt | chain, same run |
-| iout when ready rises | | 1.04 uA | tt | chain, same run |
-| gain_untrimmed | 1.875 to 3.125 nA/fF | not measured to the end in this session: each step run (13.7 ms, two side by side) outlasted its 30 minute limit on the loaded machine, which is now 90 minutes. From the chain run and the kit's R and MIM corners we expect about 2.39 (tt), 1.9 to 2.0 (ss_cold) and 2.9 to 3.1 (ff_hot) | tt, ss_cold, ff_hot | step |
+| residual_offset | at most 25 fF | 5.78 fF worst of 30 mismatch samples (ss_cold sample 4), 0.08 fF least | tt, ss_cold, ff_hot | calibration |
+| offset_untrimmed (printed) | | -27.7 to 38.9 fF over the 30 samples | tt, ss_cold, ff_hot | calibration |
+| wakeup | at most 3 ms | 1.93 ms, from the settling of the bias current, the C-to-V and the gain-of-4 outputs | tt, ss_cold, ff_hot | calibration |
+| trim_lsb | at most 8 fF | 7.42 fF worst (1.62 V, 0 C) | tt at 1.62/1.98 V, 0/70 C | trim |
+| trim_range | at least 200 fF | 207.1 fF worst (1.62 V, 70 C) | tt at 1.62/1.98 V, 0/70 C | trim |
+| trim_lsb_corners, trim_range_corners (printed) | | 9.95 fF at ss_cold, 172.7 fF at ff_hot | tt, ss_cold, ff_hot | trim |
+| active_current | at most 20 uA | 8.91 uA | tt | chain |
+| powerdown_current | at most 200 nA | 3.39 nA | ff_hot | powerdown |
+| phase_margin | at least 60 deg | 68.3 deg worst of 17 loops (output stage in s1 at 0.1 uA, ss_cold), by voltage and current injection | tt, ss_cold, ff_hot | stability |
+| bias_startup | at most 3 ms | 0.90 ms (slow supply ramp), 0.005 ms (pd release) | tt, ss_cold, ff_hot | startup |
+| gain_untrimmed | 1.875 to 3.125 nA/fF | 1.979 to 1.994 (ss_cold), 2.398 to 2.409 (tt), 2.940 to 2.974 (ff_hot), at -200 and +400 fF less a no-step run | tt, ss_cold, ff_hot | step |
+| chain_function | 1.875 to 3.125 nA/fF | 2.391 nA/fF | tt | chain |
+| rest_current (printed) | | 1.049 uA | tt | chain |
 | cap_ratio | at most 200 | 180 | tt | ratios |
+| cv_gain (charge_amp) | 0.20 to 0.285 mV/fF | 0.213 (ss_cold) to 0.270 (ff_hot) mV/fF; DRC clean in KLayout and Magic, LVS matched, 624.5 fF of wiring, 8964 um2 | tt, ss_cold, ff_hot | gain, `signoff/charge_amp.toml` |
 
-The rows of the real-number model and the logic's own bench and flow are not built yet and are listed in
-`signoff/pending`, which CI prints.
+Rows of the project's own configuration, from the same run:
+
+| row | limit | figure | corners | bench |
+|---|---|---|---|---|
+| wake_glitch | at most 20 nA | 6.28 nA, from ready (1.85 ms, iout 1.044 uA) until the step | tt | chain |
+| comparator_decision, _mismatch, _high_supply | 0 | 0 decisions that differ from a 1 ns maximum-step run, at each corner, 10 samples at tt, and ss_cold at 1.98 V | tt, ss_cold, ff_hot | comparator |
+| comparator_reference, comparator_hold | 0 | 0 | tt, ss_cold, ff_hot | comparator |
+| powerdown_current_cold | at most 200 nA | 0.96 nA | ss_cold at 1.98 V | powerdown |
+
+Both planted faults were caught in that run: the output stage's Miller capacitor returned to vdd (phase_margin)
+and a trim unit moved to the neighbouring bit in the layout script (LVS of `charge_amp`).
+
+Each block's shortest bench was also run once at the crossings that CI does not reach (`make crossings`,
+`doc/crossings.md`, extracted core). calibration and comparator were run there after the latch-node
+capacitors were added to the comparator, the other benches just before; that change does not touch them. The
+untrimmed gain misses at the four passive crossings (1.75 to 3.38 nA/fF) and the trim LSB and reach miss at the
+capacitor corners, as expected from R times CFB and the on-chip capacitors against the off-chip sensor. Both
+are listed in `signoff/pending`. The rows of the real-number model and the logic's own bench and flow are not
+built yet and are listed there too.
 
 ## Pins
 
@@ -116,8 +134,6 @@ everything failing is on the pending list.
 
 ## Run time
 
-No whole sign-off run finished in this session. The first one was stopped after 55 minutes on 8 cores: the
-33 calibration runs had taken 30 minutes, and the trim runs had stalled under the KLU solver, which the trim
-deck now turns off. From the single runs above we expect a whole run to take 45 to 60 minutes on 8 cores, with
-the six step runs (about 20 minutes each) and the chain run on the critical path. That is more than the 30
-minutes we aim at.
+The CI run above took 39.6 minutes on 8 cores, more than the 30 minutes we aim at. The whole-chain run at tt
+(16.7 ms of scaled time, about 17 minutes on one core) is the critical path, and the 33 calibration runs, the
+nine step runs and the comparator's 1 ns reference runs fill the cores beside it.
