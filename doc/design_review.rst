@@ -4,8 +4,11 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. They read the
 specification and the plan, worked concrete cases through it by hand and against the kit's model
 files, and reported only faults that they could show. A second reading of the plan later added three
-cases (rows 12 to 14). Each row gives the failing case, how much it matters, what was changed, and the
-testbench or run that now covers it.
+cases (rows 12 to 14). After the first landing the design was read again from its netlists, the CI
+run's waveforms and reruns of one calibration sample with other solver settings, and the revised plan was
+read by a fresh reviewer. Rows 15 to 19 and 22 come from that review. Rows 20 and 21 concern the
+real-number model and the logic's reset test, which are not built yet. Each row gives the failing case,
+how much it matters, what was changed, and the testbench or run that now covers it.
 
 .. list-table::
    :header-rows: 1
