@@ -129,8 +129,10 @@ everything failing is on the pending list.
 - Tests of the measurement code: `make test`.
 - Each bench at the crossings of the specification's ranges that CI does not run (`benches/crossings.toml`):
   `make crossings`, or `make crossings BENCHES="trim startup"` for some of them. It writes `doc/crossings.md`.
+- The charge amplifier's layout: `make layout` writes `build/gds/charge_amp.gds`, and `make picture` redraws
+  `doc/charge_amp-layout.png`.
 - The whole sign-off: `make signoff`, or `.ci/run`, which installs what it uses, runs the tests, builds the
-  logic for cosimulation, runs `signoff run` on each configuration and prints `signoff/pending`.
+  logic for cosimulation and the layout, runs `signoff run` on each configuration and prints `signoff/pending`.
 
 ## Run time
 
