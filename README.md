@@ -26,7 +26,7 @@ logic is SystemVerilog, cosimulated in ngspice through d_cosim and Icarus Verilo
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit f422cb4 (2026-12-22, 39.6
+Every figure below comes from one run of `.ci/run` on a clean clone of commit f8edca6 (2026-12-22, 35.4
 minutes on 8 cores, ending SIGNOFF OPEN for `canal` and SIGNOFF PASS for `charge_amp`), at the corners of the
 specification (tt; ss_cold: ss, 1.62 V, 0 C, resistors and capacitors high; ff_hot: ff, 1.98 V, 70 C,
 resistors and capacitors low). The charge amplifier core is simulated from its extracted layout in every bench
@@ -136,6 +136,7 @@ everything failing is on the pending list.
 
 ## Run time
 
-The CI run above took 39.6 minutes on 8 cores, more than the 30 minutes we aim at. The whole-chain run at tt
-(16.7 ms of scaled time, about 17 minutes on one core) is the critical path, and the 33 calibration runs, the
-nine step runs and the comparator's 1 ns reference runs fill the cores beside it.
+The CI run above took 35.4 minutes on 8 cores, more than the 30 minutes we aim at. An earlier run of the same
+circuits (commit f422cb4, which listed the whole-chain benches later in `signoff/canal.toml`) gave the same
+figures in 39.6 minutes. The whole-chain run at tt (16.7 ms of scaled time) and the nine step runs are the
+critical path, and the 33 calibration runs and the comparator's 1 ns reference runs fill the cores beside them.
