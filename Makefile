@@ -1,7 +1,7 @@
 BUILD := build
 PYTHON ?= python3
 
-.PHONY: build rtl layout picture test typical signoff crossings clean
+.PHONY: build rtl layout picture test typical signoff crossings datasheet clean
 
 build: rtl layout
 
@@ -42,10 +42,24 @@ typical: rtl layout
 signoff: rtl layout
 	signoff run signoff/canal.toml
 
+# CONTROL LOGIC THROUGH THE STOCK OPENROAD FLOW
+.PHONY: flow
+flow:
+	sh flow/run.sh
+
 # BENCHES AT THE CROSSINGS, OUTSIDE CI
 BENCHES ?=
 crossings: rtl layout
 	$(PYTHON) -m meas.crossings $(BENCHES)
+
+# DATASHEET, from the spec tables and run folders of one signoff run of both configurations
+RUN ?= a signoff run of this checkout
+SIGNOFF_RUNS ?= $(BUILD)/signoff
+datasheet:
+	$(PYTHON) -m meas.figures $(SIGNOFF_RUNS)/canal/spec
+	$(PYTHON) -m meas.datasheet doc/datasheet.in.md doc/datasheet.md --run "$(RUN)" \
+	  --table signoff/canal.toml:$(SIGNOFF_RUNS)/canal/spec/table.md \
+	  --table signoff/charge_amp.toml:$(SIGNOFF_RUNS)/charge_amp/spec/table.md
 
 clean:
 	rm -rf $(BUILD)

@@ -109,6 +109,16 @@ else
 end
 let sens_mv_per_ff = sens * 1000
 print sens_mv_per_ff low_ff high_ff
+
+* CODE CURVE, FOR THE DATASHEET
+echo "code trim_ff" > trim_codes.txt
+let code = 0
+while code < 64
+  let value = trim[code]
+  echo "$&code $&value" >> trim_codes.txt
+  let code = code + 1
+end
+
 print lsb_ff range_ff
 .endc
 .end

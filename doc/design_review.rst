@@ -6,9 +6,9 @@ specification and the plan, worked concrete cases through it by hand and against
 files, and reported only faults that they could show. A second reading of the plan later added three
 cases (rows 12 to 14). After the first landing the design was read again from its netlists, the CI
 run's waveforms and reruns of one calibration sample with other solver settings, and the revised plan was
-read by a fresh reviewer. Rows 15 to 19 and 22 come from that review. Rows 20 and 21 concern the
-real-number model and the logic's reset test, which are not built yet. Each row gives the failing case,
-how much it matters, what was changed, and the testbench or run that now covers it.
+read by a fresh reviewer. Rows 15 to 22 come from that review. Rows 20 and 21 were found in the plan of the
+real-number model and the logic's reset test before they were built. Each row gives the failing case, how much
+it matters, what was changed, and the testbench or run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -158,6 +158,24 @@ how much it matters, what was changed, and the testbench or run that now covers 
        plateau turned out to be real: in l1 the low-pass drives the high-pass's C1 into a summing
        node that looks like 1/gm, and the loop's phase stays between -15 and -65 degrees there.
      - stability (every loop at tt, ss_cold and ff_hot); tests/test_loop.py
+   * - 20
+     - The model took CFB's drawn size from the netlist, but CFB is set against the off-chip sensor. It
+       is 2499 fF at tt, 2802 fF at ss_cold (capacitors high) and 2212 fF at ff_hot (capacitors low), so
+       the transistors would read x0.892 and x1.130 of such a model.
+     - model_agreement missed by 11 to 12 % at the slow and fast corners
+     - Ratios of on-chip capacitors (the filters and the hold) are read from the netlist. The C-to-V
+       gain, the trim step, the V-to-I's transconductance and rest current and the mirror's ratio are
+       simulated at the corner through the netlist under test, with the extracted core
+       (meas/model_params.py).
+     - model (error_pct at every corner, against its own transistor run of the -200 fF step)
+   * - 21
+     - A reset test from random 0/1 register states passes a deleted reset assignment. trim then holds a
+       known value (code 17, say), so no output is unknown, while silicon with cal_en low keeps about
+       -105 fF of offset.
+     - the logic's reset row passes a missing reset
+     - The reset test starts from unknown (X) states and from 20 random ones, with pd low and the
+       power-on reset acting, and counts every output that is unknown or not at its reset value.
+     - logic (unknown_outputs); the fault tests/faults/trim_reset_dropped.patch
    * - 22
      - Bit 0 of the trim array was a 6.99 fF unit against the 8 fF LSB limit, and a bit line under the
        com mesh would add an estimated 1.9 to 3 fF to it and to the half unit. The schematic's MIM model

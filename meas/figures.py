@@ -1,0 +1,97 @@
+"""Plots of the datasheet, from the folders of one signoff run (build/signoff/canal/spec)."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import MeasureError
+from .spicedata import read_wrdata
+
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+STYLE = {"tt": "-", "ss_cold": "--", "ff_hot": ":"}
+
+
+def pyplot():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt
+
+
+def need(path):
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    return path
+
+
+def response(spec, output):
+    plt = pyplot()
+    figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
+    for corner in CORNERS:
+        table = np.loadtxt(need(spec / "model" / corner / "response.txt"), ndmin=2)
+        axes.semilogx(table[:, 0], table[:, 1], STYLE[corner], label=corner)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("iout amplitude (nA/fF)")
+    axes.set_title("Model at real clocks, sine of 100 fF")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+def step(spec, output, corner="tt"):
+    plt = pyplot()
+    folder = spec / "model" / corner
+    model = read_wrdata(need(folder / "model" / "step.txt"), ["iout"])
+    model_base = read_wrdata(need(folder / "model" / "no_step.txt"), ["iout"])
+    figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
+    axes.plot(model["x"] * 1e3, (model["iout"] - model_base["iout"]) * 1e9, label="model")
+    for name, label in (("v1", "transistors"),):
+        runs = [read_wrdata(need(folder / "transistors" / run / "step.txt"), ["iout"]) for run in (name, "v2")]
+        base = np.interp(runs[0]["x"], runs[1]["x"], runs[1]["iout"])
+        axes.plot(runs[0]["x"] * 1e3, (runs[0]["iout"] - base) * 1e9, alpha=0.7, label=label)
+    axes.set_xlim(3.5, 14.2)
+    axes.set_xlabel("time (ms)")
+    axes.set_ylabel("iout less the no-step run (nA)")
+    axes.set_title(f"Step of -200 fF at 4.02 ms, scaled clocks, {corner}")
+    axes.grid(True, alpha=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+def trim(spec, output):
+    plt = pyplot()
+    figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
+    for corner in CORNERS:
+        table = np.loadtxt(need(spec / "trim" / corner / "trim_codes.txt"), skiprows=1, ndmin=2)
+        if table.shape != (64, 2):
+            raise MeasureError(f"trim {corner}: expected 64 codes")
+        axes.plot(table[:, 0], table[:, 1], STYLE[corner], label=corner)
+    axes.set_xlabel("trim code")
+    axes.set_ylabel("trim referred to the sensor (fF)")
+    axes.set_title("Trim array against code, extracted core")
+    axes.grid(True, alpha=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="datasheet plots from one signoff run")
+    parser.add_argument("spec", help="the run's spec folder, build/signoff/canal/spec")
+    parser.add_argument("--folder", default="doc")
+    options = parser.parse_args(argv)
+    spec, folder = Path(options.spec), Path(options.folder)
+    response(spec, folder / "model-response.png")
+    step(spec, folder / "model-step.png")
+    trim(spec, folder / "trim.png")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, OSError, ValueError) as error:
+        sys.exit(f"figures: {error}")

@@ -1,0 +1,48 @@
+# Real-number model
+
+The model in `rtl/model/` is one SystemVerilog module per block, each written as the block's charge
+equation and updated on the phase edge where the block's switches open. It runs around the same
+`rtl/control.sv` that the transistor benches cosimulate, in Icarus Verilog, at real clocks (10 kHz, 1 kHz,
+40 Hz) and at the scaled ones (10 kHz, 10 kHz, 400 Hz). Voltages are taken from vcm, charges in fF V.
+
+| module | update | equation |
+|---|---|---|
+| charge_amp_model | rising s1 | ca = vcm + offset + G (dC exc + (code - 32) u + h cal), where G is the C-to-V gain, u the trim unit and h the antiphase half unit |
+| gain_stage_model | sample at falling s1, update at rising s2 | y = (Cs x + (Cs + Cd) vos + (Cf/A0 + Cf - Cd) y') / (Cf + (Cf + Cs + Cd)/A0) |
+| comparator_model | rising strb | cmp = polarity (gs - vcm - offset) > 0, held until the next strobe |
+| lowpass_model | sample at falling l1, update at rising l2 | y = (Ci (1 + 1/A0) y' + Cin x + (Cin + Cd) vos) / (Ci + Cd + (Ci + Cin + Cd)/A0) |
+| highpass_model | continuous, bleed at rising s2 after a tick | y = ((C1 + Ci) vos - C1 x - Q) / (Ci + (C1 + Ci)/A0), and a bleed removes Cr (vx - y) from Q with Cr across Ci |
+| output_stage_model | sample at falling s1, update at rising s2 | n = n0 + g (x - vcm) + m (n' - n0), with g = (Cs/Cf)/L and m = ((Cf - Cd)/Cf)/L; iout = i0 + k gm (n - n0) |
+
+`canal_model` holds the phases (each 100 ns after its clock edge, as in clock_gen), the strobe (45 ns,
+0.6 us after clk_s rises, during the search), the power-on reset and the blocks.
+
+## Parameters
+
+`python3 -m meas.model_params` makes them at the corner through the netlist that signoff hands the bench,
+with the charge amplifier core extracted.
+
+- Capacitors of the filters and the hold are read from the netlist, with the wire loads between the same
+  nets. These are on-chip ratios, which no corner moves.
+- Each OTA's DC gain and offset come from an operating point in its stage's own configuration: the gain
+  stage, low-pass and high-pass OTAs as followers, and the hold in its own loop with the pass device.
+- Whatever is set against an off-chip or absolute quantity is simulated at the corner: the C-to-V gain
+  and offsets (cv_stage with its drivers and a 5 pF sensor), the trim unit and the half unit, vcm, the
+  V-to-I's transconductance and rest current and the mirror's ratio (output_stage into the stimulator's
+  diode), and the comparator's offset and polarity.
+
+## Bench
+
+`python3 -m meas.model_bench` is the `model` bench of `signoff/canal.toml`. At real clocks it runs the model
+once for each of 30 sine frequencies from 12 mHz to 60 Hz and fits iout over whole sensor cycles. The sine
+starts at the high-pass release with a phase that leaves no start-up transient in a first-order high-pass
+at the estimated corner. highpass_hz and lowpass_hz are the -3 dB points against the gain at 1 Hz,
+interpolated in log-log, and flatness_db is the largest deviation from it between 0.1 and 5 Hz.
+
+At scaled clocks the model and its own transistor run of `benches/step.sp` take the step bench's -200 fF
+step at 4.02 ms with calibration off, and each has its no-step run taken off. error_pct compares the
+incremental current 100 sensor cycles after the step.
+
+The model's own tests (`tests/test_model.py`) give each module a known answer: a gain of exactly 4, a
+low-pass pole of 0.75 per cycle, the high-pass gain and one bleed, one trim code, the hold and the V-to-I,
+and the comparator's offset.
