@@ -9,6 +9,7 @@ vsup vdd 0 {vdd}
 .include benches/macro.inc
 
 .control
+save i(vout) i(vsup) v(ready)
 tran 1u 16.72m
 let supply = -i(vsup)
 wrdata chain.txt i(vout) supply v(ready)

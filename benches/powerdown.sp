@@ -9,6 +9,7 @@ vsup vdd 0 {vdd}
 .include benches/macro.inc
 
 .control
+save i(vsup)
 tran 1u 1.82m
 let supply = -i(vsup)
 meas tran awake_avg avg supply from=0.8m to=1m

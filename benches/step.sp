@@ -9,6 +9,7 @@ vsup vdd 0 {vdd}
 .include benches/macro.inc
 
 .control
+save i(vout)
 tran 1u 14.22m
 wrdata step.txt i(vout)
 .endc

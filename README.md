@@ -6,7 +6,9 @@ sensor imbalance. The canal's band (35 mHz to 21 Hz at real clocks) comes from s
 a capacitor ratio times its own clock, so the corners do not move with process. A 6-bit SAR trims the front
 end's offset at every wake-up. Every circuit is a hand-written ngspice netlist on the kit's nfet_01v8,
 pfet_01v8, cap_mim_m3_1 and res_high_po (the clock generator also uses sky130_fd_sc_hd cells), and the control
-logic is SystemVerilog, cosimulated in ngspice through d_cosim and Icarus Verilog.
+logic is SystemVerilog, cosimulated in ngspice through d_cosim and Icarus Verilog, and taken through the kit's
+stock OpenROAD flow. A real-number SystemVerilog model of every block runs around the same logic in Icarus
+Verilog, with its parameters from block simulations at each corner. The datasheet is `doc/datasheet.md`.
 
 ```
  vref  clk_s  clk_lp  clk_hp   pd  cal_en
@@ -113,11 +115,13 @@ that is already high at time zero and takes it at that edge instead.
 |---|---|
 | cells/ | one SPICE file per block, and `canal.spice`, the top level that benches include |
 | rtl/control.sv | the control logic |
-| benches/ | ngspice testbenches of the sign-off configurations, `crossings.toml` for the crossings outside CI; `benches/dev/` holds block characterisation benches |
+| rtl/model/ | the real-number model, one module per block, and `canal_model.sv` around control (`doc/model.md`) |
+| benches/ | ngspice testbenches of the sign-off configurations, `crossings.toml` for the crossings outside CI; `benches/model/` holds the model's block decks and Icarus testbenches, `benches/logic/` the logic's self-checking bench and reset test, and `benches/dev/` block characterisation benches |
+| flow/ | the stock OpenROAD flow of control: `run.sh`, its config.mk, SDC and per-corner slack report (`doc/flow.md`) |
 | meas/ | measurement code used by the benches' scripts, with tests in `tests/` |
 | layout/ | the klayout.db script of the charge amplifier core, and the script of its picture |
 | signoff/ | `canal.toml`, the locked limits `canal.limits.toml`, `charge_amp.toml` for the drawn core, and `pending` |
-| doc/ | design review, layout note, figures at the crossings (`crossings.md`, generated), high-pass leakage estimate, and notes on each design failure met (`doc/failures/`) |
+| doc/ | datasheet (`datasheet.md`, generated from `datasheet.in.md`), design review, notes on the model, the flow and the layout, figures at the crossings (`crossings.md`, generated), high-pass leakage estimate, and notes on each design failure met (`doc/failures/`) |
 
 ## Running
 
@@ -131,6 +135,13 @@ everything failing is on the pending list.
   `make crossings`, or `make crossings BENCHES="trim startup"` for some of them. It writes `doc/crossings.md`.
 - The charge amplifier's layout: `make layout` writes `build/gds/charge_amp.gds`, and `make picture` redraws
   `doc/charge_amp-layout.png`.
+- The control logic through the stock OpenROAD flow: `make flow` (about 1.5 minutes on one core, in
+  `build/flow/`). The routed layout is not committed.
+- One bench of the model at one corner: `signoff sim signoff/canal.toml model --corner tt` (about 10
+  minutes, most of it the transistor step run that it compares against).
+- The datasheet: after `make signoff` (or with `SIGNOFF_RUNS=` naming another run's `build/signoff`),
+  `make datasheet RUN="words naming the run"` redraws the plots and writes `doc/datasheet.md`. The plots need
+  matplotlib (`requirements-doc.txt`), which CI does not install because it makes no plots.
 - The whole sign-off: `make signoff`, or `.ci/run`, which installs what it uses, runs the tests, builds the
   logic for cosimulation and the layout, runs `signoff run` on each configuration and prints `signoff/pending`.
 
