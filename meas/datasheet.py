@@ -27,6 +27,12 @@ def load_config(path):
     return {"spec": specs, "bench": benches, "library": config.get("library", {})}
 
 
+def cells_of(line):
+    """Cells of a Markdown table row; an escaped bar stays inside its cell."""
+    inner = line.strip().removeprefix("|").removesuffix("|")
+    return [cell.strip().replace("\\|", "|") for cell in re.split(r"(?<!\\)\|", inner)]
+
+
 def read_table(path):
     """Rows of signoff's spec/table.md as dictionaries keyed by its column names."""
     path = Path(path)
@@ -35,12 +41,12 @@ def read_table(path):
     lines = [line for line in path.read_text().splitlines() if line.strip()]
     if len(lines) < 3:
         raise MeasureError(f"{path}: no rows")
-    header = [cell.strip() for cell in lines[0].strip().strip("|").split("|")]
+    header = cells_of(lines[0])
     if header != COLUMNS:
         raise MeasureError(f"{path}: unexpected columns {header}")
     rows = []
     for number, line in enumerate(lines[2:], 3):
-        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        cells = cells_of(line)
         if len(cells) != len(COLUMNS) or not line.lstrip().startswith("|"):
             raise MeasureError(f"{path}:{number}: not a row of {len(COLUMNS)} cells")
         rows.append(dict(zip(COLUMNS, cells)))
@@ -91,7 +97,7 @@ def table_rows(rows, config):
         spread = f"{row['Least']} to {row['Greatest']}" if row["Least"] != row["Greatest"] else row["Least"]
         cells = [spec["name"], row["Row"], row["Limit"] or "printed", figure, row["Where"], spread, row["Status"],
                  source_of(spec, benches)]
-        lines.append("| " + " | ".join(cell.replace("|", "/") for cell in cells) + " |")
+        lines.append("| " + " | ".join(cell.replace("|", "\\|") for cell in cells) + " |")
     return lines
 
 

@@ -47,11 +47,13 @@ def step(spec, output, corner="tt"):
     model = read_wrdata(need(folder / "model" / "step.txt"), ["iout"])
     model_base = read_wrdata(need(folder / "model" / "no_step.txt"), ["iout"])
     figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
-    axes.plot(model["x"] * 1e3, (model["iout"] - model_base["iout"]) * 1e9, label="model")
-    for name, label in (("v1", "transistors"),):
-        runs = [read_wrdata(need(folder / "transistors" / run / "step.txt"), ["iout"]) for run in (name, "v2")]
-        base = np.interp(runs[0]["x"], runs[1]["x"], runs[1]["iout"])
-        axes.plot(runs[0]["x"] * 1e3, (runs[0]["iout"] - base) * 1e9, alpha=0.7, label=label)
+    # Both are read at the end of s1 of every cycle, as the step measurement reads them, which
+    # leaves out the transistors' switching edges.
+    moments = model["x"]
+    axes.plot(moments * 1e3, (model["iout"] - model_base["iout"]) * 1e9, "o", markersize=2, label="model")
+    step_run, base_run = (read_wrdata(need(folder / "transistors" / run / "step.txt"), ["iout"]) for run in ("v1", "v2"))
+    transistors = np.interp(moments, step_run["x"], step_run["iout"]) - np.interp(moments, base_run["x"], base_run["iout"])
+    axes.plot(moments * 1e3, transistors * 1e9, label="transistors")
     axes.set_xlim(3.5, 14.2)
     axes.set_xlabel("time (ms)")
     axes.set_ylabel("iout less the no-step run (nA)")

@@ -9,8 +9,9 @@ CASES = "tests/cases/datasheet"
 def test_rows_with_their_source():
     config = datasheet.load_config(f"{CASES}/config.toml")
     lines = datasheet.table_rows(datasheet.read_table(f"{CASES}/table.md"), config)
-    assert len(lines) == 5
-    trim, highpass, reset = lines[2:]
+    assert len(lines) == 6
+    trim, highpass, reset, reach = lines[2:]
+    assert reach.startswith("| trim_range |") and "\\|trim\\|" in reach
     assert trim.startswith("| trim_lsb |") and "7.42 fF" in trim and "7.1 to 7.42" in trim
     assert "transistors, extracted core" in trim
     assert highpass.startswith("| hp_corner |") and "model, with parameters" in highpass

@@ -8,3 +8,8 @@ deck = "benches/trim.sp"
 name = "trim_lsb"
 figure = "trim.lsb_ff"
 about = "Largest step between adjacent trim codes"
+
+[[spec]]
+name = "trim_range"
+figure = "trim.range_ff"
+about = "Trim reach on each side of zero: the smaller of |trim| at the lowest and at the highest code"

@@ -28,8 +28,8 @@ Verilog, with its parameters from block simulations at each corner. The datashee
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit f8edca6 (2026-12-22, 35.4
-minutes on 8 cores, ending SIGNOFF OPEN for `canal` and SIGNOFF PASS for `charge_amp`), at the corners of the
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 2637600 (2026-12-22, 59.0
+minutes on 8 cores, ending SIGNOFF PASS for `canal` and for `charge_amp`), at the corners of the
 specification (tt; ss_cold: ss, 1.62 V, 0 C, resistors and capacitors high; ff_hot: ff, 1.98 V, 70 C,
 resistors and capacitors low). The charge amplifier core is simulated from its extracted layout in every bench
 that holds it; the other blocks are schematics with estimated wire loads. signoff marks these rows "met on the
@@ -52,6 +52,12 @@ clk_hp = 400 Hz).
 | chain_function | 1.875 to 3.125 nA/fF | 2.391 nA/fF | tt | chain |
 | rest_current (printed) | | 1.049 uA | tt | chain |
 | cap_ratio | at most 200 | 180 | tt | ratios |
+| hp_corner | 0.025 to 0.05 Hz | 0.03514 to 0.03515 Hz, model at real clocks | tt, ss_cold, ff_hot | model |
+| lp_corner | 15 to 30 Hz | 21.04 Hz, read at iout with the hold, model at real clocks | tt, ss_cold, ff_hot | model |
+| band_flatness | at most 1 dB | 0.494 dB over 0.1 to 5 Hz, model at real clocks | tt, ss_cold, ff_hot | model |
+| model_agreement | at most 3 % | 1.55 % (tt), 1.8 % (ss_cold), 2.91 % (ff_hot): model against its own transistor run of the -200 fF step | tt, ss_cold, ff_hot | model |
+| logic_bench, logic_reset | 0 | 0 failed checks over 48 cases; 0 unknown or wrong outputs from X and 20 random starts, RTL in Icarus | one run | logic |
+| flow_violations, _setup_slack, _hold_slack, _derate | 0, at least 0, at least 0, at least 5 % | 0 violations, 9.158 ns, 0.0723 ns (fast corner), 5 %, routed logic | slow and fast Liberty | flow |
 | cv_gain (charge_amp) | 0.20 to 0.285 mV/fF | 0.213 (ss_cold) to 0.270 (ff_hot) mV/fF; DRC clean in KLayout and Magic, LVS matched, 624.5 fF of wiring, 8964 um2 | tt, ss_cold, ff_hot | gain, `signoff/charge_amp.toml` |
 
 Rows of the project's own configuration, from the same run:
@@ -63,16 +69,19 @@ Rows of the project's own configuration, from the same run:
 | comparator_reference, comparator_hold | 0 | 0 | tt, ss_cold, ff_hot | comparator |
 | powerdown_current_cold | at most 200 nA | 0.96 nA | ss_cold at 1.98 V | powerdown |
 
-Both planted faults were caught in that run: the output stage's Miller capacitor returned to vdd (phase_margin)
-and a trim unit moved to the neighbouring bit in the layout script (LVS of `charge_amp`).
+All five planted faults were caught in that run: the output stage's Miller capacitor returned to vdd
+(phase_margin), a second unit drawn in the low-pass damping capacitor (lp_corner of the model, 39 Hz in a rerun
+of the model alone at tt), the SAR keeping a rejected bit (logic_bench), the trim's reset assignment deleted
+(logic_reset), and a trim unit moved to the neighbouring bit in the layout script (LVS of `charge_amp`).
+The model's parameters come from block simulations in the same run, on the extracted core and the other
+blocks' schematics (`doc/model.md`), and the figures of the model rows are the model's.
 
 Each block's shortest bench was also run once at the crossings that CI does not reach (`make crossings`,
 `doc/crossings.md`, extracted core). calibration and comparator were run there after the latch-node
 capacitors were added to the comparator, the other benches just before; that change does not touch them. The
 untrimmed gain misses at the four passive crossings (1.75 to 3.38 nA/fF) and the trim LSB and reach miss at the
 capacitor corners, as expected from R times CFB and the on-chip capacitors against the off-chip sensor. Both
-are listed in `signoff/pending`. The rows of the real-number model and the logic's own bench and flow are not
-built yet and are listed there too.
+are listed in `signoff/pending`.
 
 ## Pins
 
@@ -147,7 +156,10 @@ everything failing is on the pending list.
 
 ## Run time
 
-The CI run above took 35.4 minutes on 8 cores, more than the 30 minutes we aim at. An earlier run of the same
-circuits (commit f422cb4, which listed the whole-chain benches later in `signoff/canal.toml`) gave the same
-figures in 39.6 minutes. The whole-chain run at tt (16.7 ms of scaled time) and the nine step runs are the
-critical path, and the 33 calibration runs and the comparator's 1 ns reference runs fill the cores beside them.
+The CI run above took 59.0 minutes on 8 cores, which misses both the 30 minutes we aim at and 40 minutes.
+signoff's spec check took 40 minutes and its fault check 19 minutes. The fault check reruns the whole model
+bench at three corners for the low-pass fault, and that bench's own transistor step and no-step runs (about
+10 minutes each) set its length. In the spec check the whole-chain run at tt (16.7 ms of scaled time), the
+nine step runs and the model's six transistor runs are the critical path. The first CI run of this
+configuration (commit b9425aa) lost the chain run and one step run to the kernel's memory limit, before the
+whole-macro decks saved only what they write (`doc/failures/ci-memory-whole-macro.md`).
