@@ -16,7 +16,7 @@ from pathlib import Path
 from . import MeasureError
 
 CONTROL = "rtl/control.sv"
-SOURCES = [CONTROL, *sorted(str(path) for path in Path("rtl/model").glob("*.sv"))]
+SOURCES = [CONTROL, *sorted(str(path) for path in Path("rtl/model").glob("*.sv")), "benches/model/model_clocks.sv"]
 LOGIC_BENCH = "benches/logic/logic_tb.sv"
 RESET_BENCH = "benches/logic/reset_tb.sv"
 MAX_JOBS = 3

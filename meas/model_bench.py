@@ -21,7 +21,7 @@ from . import MeasureError
 from .chain import incremental_gain
 from .spicedata import read_wrdata
 
-SOURCES = ["rtl/control.sv", *sorted(str(path) for path in Path("rtl/model").glob("*.sv"))]
+SOURCES = ["rtl/control.sv", *sorted(str(path) for path in Path("rtl/model").glob("*.sv")), "benches/model/model_clocks.sv"]
 HIGHPASS_HZ = [0.012, 0.016, 0.02, 0.025, 0.03, 0.035, 0.04, 0.05, 0.06, 0.08]
 BAND_HZ = [0.1, 0.15, 0.2, 0.3, 0.5, 1.0, 2.0, 3.0, 4.0, 5.0]
 LOWPASS_HZ = [10.0, 12.0, 15.0, 18.0, 21.0, 25.0, 30.0, 36.0, 45.0, 60.0]

@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import MeasureError
+from .chain import average as chain_average
 from .ratios import capacitors, logical_lines, subcircuits
 from .spicedata import read_wrdata
 from .variants import check, expand, write_variant
@@ -150,14 +151,8 @@ def at(data, name, time):
 
 
 def average(data, name, start, stop):
-    """Time average of one vector over [start, stop], from its unevenly spaced points."""
-    scale = data["x"]
-    if not scale[0] <= start < stop <= scale[-1]:
-        raise MeasureError(f"{name} is averaged over {start:.4g} to {stop:.4g} s, outside the run")
-    inside = (scale > start) & (scale < stop)
-    times = np.concatenate([[start], scale[inside], [stop]])
-    values = np.concatenate([[at(data, name, start)], data[name][inside], [at(data, name, stop)]])
-    return float(np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2 / (stop - start))
+    """Time average of one vector of a wrdata table over [start, stop]."""
+    return chain_average(data["x"], data[name], start, stop)
 
 
 def follower(step, vin, vout, label):

@@ -18,7 +18,7 @@ module logic_tb #(
   localparam int LAST_DECISION = 16;
   localparam int ARMED_AT = CAL_EN ? LAST_DECISION : FIRST_TRIAL;  // rising edge that arms excitation
 
-  logic clk_s = 1'b0, clk_lp = 1'b0, clk_hp = 1'b0, pd = 1'b1;
+  logic clk_s, clk_lp, clk_hp, pd = 1'b1;
   logic ready;
   real dc_ff = 0.0, iout;
 
@@ -36,17 +36,16 @@ module logic_tb #(
   );
 
   // CLOCKS AND POWER-DOWN
-  initial forever #(0.5e9 / FS_HZ) clk_s = !clk_s;
-  initial begin
-    #(0.5e9 / FS_HZ);
-    clk_lp = 1'b1;
-    forever #(0.5e9 / FS_HZ) clk_lp = !clk_lp;
-  end
-  initial begin
-    #(0.37e9 / FHP_HZ);
-    clk_hp = 1'b1;
-    forever #(0.5e9 / FHP_HZ) clk_hp = !clk_hp;
-  end
+  model_clocks #(
+      .FS_HZ (FS_HZ),
+      .FLP_HZ(FS_HZ),
+      .FHP_HZ(FHP_HZ)
+  ) clocks (
+      .clk_s,
+      .clk_lp,
+      .clk_hp
+  );
+
   initial begin
     #(TPD_NS) pd = 1'b0;
     if (PD_AGAIN_NS > 0.0) begin

@@ -9,7 +9,7 @@ module reset_tb #(
 
   localparam real IOUT_TOLERANCE_A = 1.0e-12;
 
-  logic clk_s = 1'b0, clk_lp = 1'b0, clk_hp = 1'b0;
+  logic clk_s, clk_lp, clk_hp;
   logic ready;
   real iout;
   int start, seed;
@@ -26,17 +26,15 @@ module reset_tb #(
   );
 
   // CLOCKS
-  initial forever #(0.5e9 / FS_HZ) clk_s = !clk_s;
-  initial begin
-    #(0.5e9 / FS_HZ);
-    clk_lp = 1'b1;
-    forever #(0.5e9 / FS_HZ) clk_lp = !clk_lp;
-  end
-  initial begin
-    #(0.37e9 / FHP_HZ);
-    clk_hp = 1'b1;
-    forever #(0.5e9 / FHP_HZ) clk_hp = !clk_hp;
-  end
+  model_clocks #(
+      .FS_HZ (FS_HZ),
+      .FLP_HZ(FS_HZ),
+      .FHP_HZ(FHP_HZ)
+  ) clocks (
+      .clk_s,
+      .clk_lp,
+      .clk_hp
+  );
 
   // RANDOM START
   // Seed 0 leaves Icarus's own unknown start. Any other seed forces a random value into

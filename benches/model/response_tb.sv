@@ -19,7 +19,7 @@ module response_tb #(
   localparam real PI = 3.141592653589793;
   localparam real TPD_NS = 70.0e3;
 
-  logic clk_s = 1'b0, clk_lp = 1'b0, clk_hp = 1'b0, pd = 1'b1;
+  logic clk_s, clk_lp, clk_hp, pd = 1'b1;
   logic ready;
   real dc_ff = 0.0, iout;
 
@@ -35,19 +35,16 @@ module response_tb #(
   );
 
   // CLOCKS
-  // clk_s and clk_lp rise together at 50 us, clk_hp at 0.37 of its period, as the transistor
-  // benches drive them.
-  initial forever #(0.5e9 / FS_HZ) clk_s = !clk_s;
-  initial begin
-    #(0.5e9 / FS_HZ);
-    clk_lp = 1'b1;
-    forever #(0.5e9 / FLP_HZ) clk_lp = !clk_lp;
-  end
-  initial begin
-    #(0.37e9 / FHP_HZ);
-    clk_hp = 1'b1;
-    forever #(0.5e9 / FHP_HZ) clk_hp = !clk_hp;
-  end
+  model_clocks #(
+      .FS_HZ (FS_HZ),
+      .FLP_HZ(FLP_HZ),
+      .FHP_HZ(FHP_HZ)
+  ) clocks (
+      .clk_s,
+      .clk_lp,
+      .clk_hp
+  );
+
   initial #(TPD_NS) pd = 1'b0;
 
   // SINE AND FIT

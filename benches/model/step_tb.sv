@@ -16,7 +16,7 @@ module step_tb #(
 
   localparam real TPD_NS = 70.0e3;
 
-  logic clk_s = 1'b0, clk_lp = 1'b0, clk_hp = 1'b0, pd = 1'b1;
+  logic clk_s, clk_lp, clk_hp, pd = 1'b1;
   logic ready;
   real dc_ff = 0.0, iout;
   integer file;
@@ -34,17 +34,16 @@ module step_tb #(
   );
 
   // CLOCKS
-  initial forever #(0.5e9 / FS_HZ) clk_s = !clk_s;
-  initial begin
-    #(0.5e9 / FS_HZ);
-    clk_lp = 1'b1;
-    forever #(0.5e9 / FLP_HZ) clk_lp = !clk_lp;
-  end
-  initial begin
-    #(0.37e9 / FHP_HZ);
-    clk_hp = 1'b1;
-    forever #(0.5e9 / FHP_HZ) clk_hp = !clk_hp;
-  end
+  model_clocks #(
+      .FS_HZ (FS_HZ),
+      .FLP_HZ(FLP_HZ),
+      .FHP_HZ(FHP_HZ)
+  ) clocks (
+      .clk_s,
+      .clk_lp,
+      .clk_hp
+  );
+
   initial #(TPD_NS) pd = 1'b0;
 
   // STEP

@@ -72,19 +72,23 @@ clk_s edge     0   1   2   3   4   5   6  ...  15  16      18           (edges a
 pd       ‾‾‾|_____________________________________________________________________
 cal      ___________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|____________________________
 strb     _______________|_____|_____|  ...  _|___|__________________________________
-trim     32          32  32  16/48 ...           final code
+trim     32          32  32  32  48  40  ...  33  32               (no offset: bit 5 kept, every later trial dropped)
 exc      ___________________________________________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
 ready    _______________________________________________________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
 rst_hp   ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|_____  (2nd clk_hp tick after ready)
 ```
 
-Timing, from the model at scaled clocks with pd falling at 70 us (benches/logic, the same control logic that
-the transistor benches cosimulate):
+The times below come from the model at scaled clocks with its default parameters, no offset and pd falling
+at 70 us, around the same control logic that the transistor benches cosimulate. They were printed by
+`iverilog -g2012 -o wakeup.vvp rtl/control.sv rtl/model/*.sv benches/model/model_clocks.sv
+benches/model/wakeup_tb.sv && vvp -n wakeup.vvp`, which CI does not run. The whole-chain transistor run of the
+CI run named under Specification gives ready at 1.85 ms from time zero, 1.78 ms after pd falls, the same
+edge.
 
 | event | time after pd falls | sensor cycles |
 |---|---|---|
 | cal rises | 0.28 ms | 3 |
-| first trial (bit 5) | 0.38 ms | 4 |
+| first trial (bit 5), first strobe | 0.38 ms | 4 |
 | last decision, cal falls, excitation armed | 1.58 ms | 16 |
 | excitation starts (falling edge) | 1.63 ms | 16.5 |
 | low-pass released, ready | 1.78 ms | 18 |
@@ -95,22 +99,26 @@ At real clocks the high-pass release comes 50 ms to 75 ms after ready, depending
 ## Trim
 
 The trim array adds (code - 32) units to the sensor's imbalance, each near 7 fF referred to the sensor, so the
-codes 0 to 63 cover about -220 to +215 fF. The calibration ends on the code nearest to the offset seen with the
-plates static, so the residual is at most half a unit plus the comparator's own offset. The curve below is the
-trim bench's reading of every code on the extracted core.
+codes 0 to 63 cover about -220 to +214 fF at tt. The calibration ends on the code nearest to the offset seen
+with the plates static, so the residual is at most half a unit plus the comparator's own offset. The curve
+below is the trim bench's reading of every code on the extracted core, at each process corner.
+
+Every plot here comes from the folders of the CI run named under Specification, by `make datasheet`
+(meas/figures.py).
 
 ![trim against code](trim.png)
 
 ## Response
 
-The model below runs at the real clocks with parameters from the block simulations at each corner. Its band is
+The model below runs at the real clocks with parameters from the block simulations at each corner (extracted
+core, other blocks schematic). Its band is
 flat from 0.1 to 5 Hz, and its corners are set by Cr/Ci times the 40 Hz clock and by Cd/Ci times the 1 kHz
 clock.
 
 ![model response](model-response.png)
 
-At scaled clocks the model and the transistors take the same step of -200 fF, each less a run without the
-step.
+At scaled clocks the model and the transistors (extracted core, other blocks schematic) take the same step of
+-200 fF at tt, each less a run without the step, both read at the end of s1 in every cycle.
 
 ![model and transistors after a step](model-step.png)
 
