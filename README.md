@@ -28,7 +28,7 @@ Verilog, with its parameters from block simulations at each corner. The datashee
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 2637600 (2026-12-22, 59.0
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 782d334 (2026-12-22, 65.8
 minutes on 8 cores, ending SIGNOFF PASS for `canal` and for `charge_amp`), at the corners of the
 specification (tt; ss_cold: ss, 1.62 V, 0 C, resistors and capacitors high; ff_hot: ff, 1.98 V, 70 C,
 resistors and capacitors low). The charge amplifier core is simulated from its extracted layout in every bench
@@ -156,10 +156,11 @@ everything failing is on the pending list.
 
 ## Run time
 
-The CI run above took 59.0 minutes on 8 cores, which misses both the 30 minutes we aim at and 40 minutes.
-signoff's spec check took 40 minutes and its fault check 19 minutes. The fault check reruns the whole model
+The CI run above took 65.8 minutes on 8 cores, which misses both the 30 minutes we aim at and 40 minutes.
+signoff's spec check took 42 minutes and its fault check 24 minutes. The fault check reruns the whole model
 bench at three corners for the low-pass fault, and that bench's own transistor step and no-step runs (about
-10 minutes each) set its length. In the spec check the whole-chain run at tt (16.7 ms of scaled time), the
-nine step runs and the model's six transistor runs are the critical path. The first CI run of this
-configuration (commit b9425aa) lost the chain run and one step run to the kernel's memory limit, before the
-whole-macro decks saved only what they write (`doc/failures/ci-memory-whole-macro.md`).
+10 minutes each on an idle core) set its length. In the spec check the whole-chain run at tt (16.7 ms of
+scaled time), the nine step runs and the model's six transistor runs are the critical path. The run before it,
+on commit 2637600, gave the same figures in 59.0 minutes. The first CI run of this configuration (commit
+b9425aa) lost the chain run and one step run to the kernel's memory limit, before the whole-macro decks saved
+only what they write (`doc/failures/ci-memory-whole-macro.md`).
