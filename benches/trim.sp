@@ -20,7 +20,7 @@ rpdb pdbs pdb 1k
 
 * PHASES
 * clk_s rises at 50 us of every 100 us cycle, s1 follows 100 ns later and the
-* run starts in s2, so each cycle n transfers in s1 and is read at 100n + 99.8 us.
+* run starts in s2, so each cycle n transfers in s1 and is read from 100n + 75 us to 100n + 99.8 us.
 vs1 s1s 0 pulse(0 {vdd} 50.1u 5n 5n 49.79u 100u)
 rs1 s1s s1 1k
 vs1b s1bs 0 pulse({vdd} 0 50.1u 5n 5n 49.79u 100u)
@@ -82,8 +82,10 @@ save v(ca_out)
 tran 10u 6.7m
 
 * SENSITIVITY, VOLTS PER FF
-meas tran vbase find v(ca_out) at=6599.8u
-meas tran vstep find v(ca_out) at=6699.8u
+* Each reading is the mean over the settled end of the cycle, because the held output
+* rings from one 10 us solver step to the next by up to 0.1 mV (0.4 fF).
+meas tran vbase avg v(ca_out) from=6575u to=6599.8u
+meas tran vstep avg v(ca_out) from=6675u to=6699.8u
 let sens = (vstep - vbase) / 100
 
 * CODE SWEEP
@@ -91,9 +93,10 @@ let sens = (vstep - vbase) / 100
 let vout = vector(64)
 let code = 0
 while code < 64
+  let tfrom = (100 * (code + 1) + 75) * 1e-6
   let tread = (100 * (code + 1) + 99.8) * 1e-6
   unlet vcode
-  meas tran vcode find v(ca_out) at=$&tread
+  meas tran vcode avg v(ca_out) from=$&tfrom to=$&tread
   let vout[code] = vcode
   let code = code + 1
 end

@@ -79,7 +79,9 @@ xb6p  cd_b s2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.
 
 * POWER-DOWN
 * p and vbc go to vdd, so the pass device, the mirror and both cascodes are off.
-xq1   p pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* xq1 is long because at minimum length it leaked 0.7 nA onto p at ff_hot, which cut the
+* hold loop's gain by four and moved its offset by 0.5 mV.
+xq1   p pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xq2   vbc pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * WIRE LOAD

@@ -12,5 +12,6 @@ Three things went wrong while the block simulations of meas/model_params.py were
   The threshold is placed where a clean step would give as many low decisions as the ramp did, and the run
   fails if the mixed span exceeds 1 mV.
 
-The trim bench still reads ca_out at one instant with a 10 us step, so its LSB may carry the same error, up
-to about 1.3 fF. That is listed in signoff/pending.
+The trim bench read ca_out at one instant with a 10 us step in the same way. It now averages ca_out over the
+last 24.8 us of each cycle, which spans about three of its 10 us solver steps. At tt that moved the worst LSB from
+7.11 to 6.87 fF and the sensitivity from 0.2374 to 0.2402 mV/fF (signoff sim of the trim bench, tt only).
