@@ -1,7 +1,7 @@
 """Output current figures of the whole macro: incremental gain, rest current, supply current, wake-up glitch.
 
-iout changes when the hold updates in s2, so it is read at the end of s1 of a cycle, the
-moment before clk_s falls. Cycles count from the clk_s rising edge at first_edge.
+iout changes when the hold updates in s2, so it is read at the end of s1 of a cycle, as the mean
+over the last 20 us before clk_s falls. Cycles count from the clk_s rising edge at first_edge.
 """
 
 import argparse
@@ -10,8 +10,11 @@ import sys
 import numpy as np
 
 from . import MeasureError
-from .sampling import at, first_rise
+from .sampling import at, first_rise, held
 from .spicedata import read_wrdata
+
+
+HELD_WINDOW_S = 20e-6
 
 
 def end_of_s1(first_edge, period, moment):
@@ -24,8 +27,8 @@ def incremental_gain(time, iout, first_edge, period, step_at, step_ff, cycles=10
     """nA per fF from the cycle before the step to `cycles` sensor cycles after it."""
     if step_ff == 0:
         raise MeasureError("the step of capacitance is zero")
-    before = at(time, iout, end_of_s1(first_edge, period, step_at - period))
-    after = at(time, iout, end_of_s1(first_edge, period, step_at + cycles * period))
+    before = held(time, iout, end_of_s1(first_edge, period, step_at - period), HELD_WINDOW_S)
+    after = held(time, iout, end_of_s1(first_edge, period, step_at + cycles * period), HELD_WINDOW_S)
     return (after - before) * 1e9 / step_ff, before
 
 
@@ -37,8 +40,8 @@ def wake_glitch(time, iout, first_edge, period, ready_at, until):
     moments = np.arange(reference_at, until - period, period)
     if moments.size < 2:
         raise MeasureError("no whole cycle between ready and the end of the window")
-    reference = at(time, iout, reference_at)
-    return max(abs(at(time, iout, moment) - reference) for moment in moments)
+    reference = held(time, iout, reference_at, HELD_WINDOW_S)
+    return max(abs(held(time, iout, moment, HELD_WINDOW_S) - reference) for moment in moments)
 
 
 def average(time, value, start, stop):

@@ -13,6 +13,25 @@ def at(time, value, moment):
     return float(np.interp(moment, time, np.asarray(value, dtype=float)))
 
 
+def held(time, value, moment, window):
+    """The mean over the window that ends at moment, of the waveform taken as linear between points.
+
+    A held switched-capacitor output rings from one trapezoidal solver step to the next, so a reading at
+    one instant lands anywhere in that alternation, and the mean over a few steps does not.
+    """
+    if window <= 0:
+        raise MeasureError("the window must be longer than zero")
+    start = moment - window
+    at(time, value, start)
+    at(time, value, moment)
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    inside = (time > start) & (time < moment)
+    points = np.concatenate([[start], time[inside], [moment]])
+    values = np.interp(points, time, value)
+    return float(np.trapezoid(values, points) / window)
+
+
 def first_rise(time, value, threshold, after=0.0):
     """The first time after `after` that value crosses threshold upwards."""
     time = np.asarray(time, dtype=float)

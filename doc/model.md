@@ -43,11 +43,10 @@ At scaled clocks the model and its own transistor run of `benches/step.sp` take 
 step at 4.02 ms with calibration off, and each has its no-step run taken off. error_pct compares the
 incremental current 100 sensor cycles after the step.
 
-The transistor figure itself carries solver error of a few tenths of a percent. We reran the transistor step
-and no-step runs of the signoff run of caf3979 with reltol at 1e-4 in place of 1e-3, which took 2.3 times
-the time points. The -200 fF gain moved from 2.409 to 2.393 nA/fF at tt (-0.7 %) and from 2.940 to
-2.953 nA/fF at ff_hot (+0.4 %), so error_pct would read 2.2 % at tt and 2.5 % at ff_hot in place of 1.55 %
-and 2.91 %. CI keeps reltol at 1e-3 because of its run time (`doc/failures/ci-run-time.md`).
+The transistor runs read iout as its mean over the last 20 us of s1, because the held output rings from one
+solver step to the next (`doc/failures/step-reading-ringing.md`). Read that way, the -200 fF gain of the
+model bench's transistor runs in the signoff run of caf3979 (reltol 1e-3) was 2.3935 nA/fF at tt and
+2.9527 at ff_hot, and reruns of the same decks at reltol 1e-4 gave 2.3938 and 2.9536.
 
 The model's own tests (`tests/test_model.py`) give each module a known answer: a gain of exactly 4, a
 low-pass pole of 0.75 per cycle, the high-pass gain and one bleed, one trim code, the hold and the V-to-I,

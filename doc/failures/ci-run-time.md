@@ -16,25 +16,30 @@ simulators every 20 s. It took 65.7 minutes and 397 CPU-minutes (user time), of 
 | everything else in the spec check | | about 20 | |
 | fault check: the low-pass fault's model bench | 6 of 14.22 ms | about 62 | 44.0 to 54.4, then 53.7 to 64.8 |
 
-Cause: the work, not its order. A whole-macro run of 14.22 ms takes about 64 000 time points at about 11 ms
-of CPU each (722 transistors, 3999 equations), so about 12 CPU-minutes, and 21 of them run in every CI (nine
-step runs, the model bench's six, and six more in the fault check). The spec check alone needs about 330
-CPU-minutes, which is 41 minutes on 8 cores when packed perfectly. It was packed almost perfectly: from the
-9th minute 15 to 19 simulators shared the eight cores and all of them ended within three minutes of each other,
-so reordering or lowering the priority of some runs cannot shorten it. The fault check then reruns the model
-bench at three corners, and signoff ran two of them before the third, so it lasts two transistor runs (21
-minutes).
+Cause: the amount of simulation, not its order. A whole-macro run of 14.22 ms took about 64 000 time points
+at about 11 ms of CPU each (722 transistors, 3999 equations), so about 12 CPU-minutes, and 21 of them run in
+every CI (nine step runs, the model bench's six, and six more in the fault check). From the 9th minute 15 to
+19 simulators shared the eight cores and all of them ended within three minutes of each other, so reordering
+or lowering the priority of some runs could not shorten the spec check. The fault check reruns the model bench
+at three corners, and signoff ran two of them before the third, so it lasted two transistor runs.
 
-Attempts, each on the -200 fF step run and its no-step run at tt (step.sp as the step bench writes it):
+Most of the time points of a step run are taken at the clock edges. Because the deck holds XSPICE devices
+(the cosimulated logic and its bridges), ngspice lowers trtol from its usual 7 to 1 there. Runs of step.sp
+at tt with the -200 fF step and with no step, at other solver settings:
 
-| attempt | time points | run time | -200 fF gain | verdict |
+| setting | time points | run time | -200 fF gain, one instant | -200 fF gain, mean over 20 us |
 |---|---|---|---|---|
-| as in CI (trtol 1, which ngspice sets for XSPICE decks; 1 us maximum step) | 64 295 | 12.8 min with five runs on the machine | 2.409 nA/fF | reference |
-| `.option xtrtol=7` | 26 961 | 4.9 min | 2.163 nA/fF (+400 fF: 2.557 against 2.398) | rejected, the gain moves by 10 % |
-| `.option xtrtol=3` | 36 394 | 7.6 min | 2.365 nA/fF | rejected, the gain moves by 1.8 % |
-| maximum step 5 us | 54 171 | 16 % fewer points | 2.390 nA/fF | rejected, the gain moves by 0.8 % |
+| as in CI (trtol 1, 1 us maximum step) | 64 295 | 12.8 min, five runs on the machine | 2.409 nA/fF | 2.393 nA/fF |
+| `.option xtrtol=7` | 26 961 | 4.9 min | 2.163 nA/fF | 2.393 nA/fF |
+| `.option xtrtol=3` | 36 394 | 7.6 min | 2.365 nA/fF | 2.392 nA/fF |
+| maximum step 5 us | 54 171 | | 2.390 nA/fF | 2.394 nA/fF |
 
-Fix: none that keeps every figure. The remaining CPU is set by what is run: the three steps of the step bench
-and the model bench's own transistor step at every corner, ten mismatch samples of calibration at each of
-three corners, and a circuit fault that must move a figure of the model. CI stays at about an hour, and the
-README gives the time of each landing's run.
+Read at one instant, the gain seemed to move by up to 10 %, and we first rejected all three settings. The
+movement was the reading's, not the circuit's: the held iout rings from one solver step to the next
+(`doc/failures/step-reading-ringing.md`). Read as the mean over the end of s1, every setting gives the same
+gain to 0.1 %, and +400 fF gives 2.395 nA/fF both at trtol 1 and 7. At ss_cold (decks of the CI run of
+0467a2b) the -200 fF gain is 1.992 nA/fF at trtol 1 and 1.994 at 7, in 6.2 minutes in place of about 12.
+
+Fix: the step deck, which both the step bench and the model bench run, sets xtrtol to 7. That halves 21 of
+the whole-macro runs. The chain and calibration decks keep trtol 1, because they hold the comparator's
+decisions, which the solver once upset (`doc/failures/comparator-late-flip.md`).
