@@ -8,10 +8,6 @@ vsup vdd 0 {vdd}
 .include cells/canal.spice
 .include benches/macro.inc
 
-* ngspice lowers trtol to 1 in a deck with XSPICE devices. The usual 7 halves the run and gives the
-* same step gains, read as the mean over the end of s1 (2.393 and 2.395 nA/fF at tt either way).
-.option xtrtol=7
-
 .control
 save i(vout)
 tran 1u 14.22m

@@ -7,6 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from . import MeasureError
+from .chain import HELD_WINDOW_S
+from .sampling import held
 from .spicedata import read_wrdata
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
@@ -48,11 +50,13 @@ def step(spec, output, corner="tt"):
     model_base = read_wrdata(need(folder / "model" / "no_step.txt"), ["iout"])
     figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
     # Both are read at the end of s1 of every cycle, as the step measurement reads them, which
-    # leaves out the transistors' switching edges.
+    # leaves out the transistors' switching edges and their solver ringing.
     moments = model["x"]
     axes.plot(moments * 1e3, (model["iout"] - model_base["iout"]) * 1e9, "o", markersize=2, label="model")
     step_run, base_run = (read_wrdata(need(folder / "transistors" / run / "step.txt"), ["iout"]) for run in ("v1", "v2"))
-    transistors = np.interp(moments, step_run["x"], step_run["iout"]) - np.interp(moments, base_run["x"], base_run["iout"])
+    moments = moments[(moments >= HELD_WINDOW_S) & (moments <= min(step_run["x"][-1], base_run["x"][-1]))]
+    transistors = np.array([held(step_run["x"], step_run["iout"], moment, HELD_WINDOW_S)
+                            - held(base_run["x"], base_run["iout"], moment, HELD_WINDOW_S) for moment in moments])
     axes.plot(moments * 1e3, transistors * 1e9, label="transistors")
     axes.set_xlim(3.5, 14.2)
     axes.set_xlabel("time (ms)")
