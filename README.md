@@ -76,6 +76,25 @@ of the model alone at tt), the SAR keeping a rejected bit (logic_bench), the tri
 The model's parameters come from block simulations in the same run, on the extracted core and the other
 blocks' schematics (`doc/model.md`), and the figures of the model rows are the model's.
 
+### Changes since that run
+
+Three changes came after 782d334, and no `.ci/run` of the present commit has finished yet. The figures below
+come from the runs named with them, all on the extracted core and the other blocks' schematics.
+
+- The output stage's power-down pull-up xq1 is now 0.42/1 in place of 0.42/0.15, whose leakage at ff_hot had
+  cut the hold loop's gain os_a0 to 5379 (`doc/failures/output_stage-pd-leakage.md`). In the CI run of 0467a2b
+  os_a0 was 20613 (tt), 17390 (ss_cold) and 21887 (ff_hot), and powerdown_current 3.39 nA.
+- The trim bench reads ca_out as its mean over the last 24.8 us of each cycle. In the CI run of 0467a2b
+  trim_lsb was 7.17 fF worst (1.98 V, 70 C) and trim_range 211.0 fF worst (tt, 1.8 V), with 8.41 fF and
+  172.2 fF at the process corners (printed rows).
+- iout is read as its mean over the last 20 us of s1 in the step, model and chain benches, because the held
+  output rings from one solver step to the next (`doc/failures/step-reading-ringing.md`). Read at one instant,
+  the CI run of 0467a2b gave model_agreement 4.16 % at tt, a failure. Its own step and model runs read by the
+  present code give gain_untrimmed 1.987 to 1.992 (ss_cold), 2.394 (tt) and 2.954 to 2.962 nA/fF (ff_hot), and
+  model_agreement 2.19 % (tt), 1.91 % (ss_cold) and 2.5 % (ff_hot). The CI run of dad42fb, which read the same
+  way, gave chain_function 2.393 nA/fF and wake_glitch 0.58 nA at tt, but its step and model benches failed
+  on a solver setting that was taken out again (`doc/failures/ci-run-time.md`).
+
 Each block's shortest bench was also run once at the crossings that CI does not reach (`make crossings`,
 `doc/crossings.md`, extracted core). calibration and comparator were run there after the latch-node
 capacitors were added to the comparator, the other benches just before; that change does not touch them. The
@@ -156,11 +175,13 @@ everything failing is on the pending list.
 
 ## Run time
 
-The CI run above took 65.8 minutes on 8 cores, which misses both the 30 minutes we aim at and 40 minutes.
-signoff's spec check took 42 minutes and its fault check 24 minutes. The fault check reruns the whole model
-bench at three corners for the low-pass fault, and that bench's own transistor step and no-step runs (about
-10 minutes each on an idle core) set its length. In the spec check the whole-chain run at tt (16.7 ms of
-scaled time), the nine step runs and the model's six transistor runs are the critical path. The run before it,
-on commit 2637600, gave the same figures in 59.0 minutes. The first CI run of this configuration (commit
-b9425aa) lost the chain run and one step run to the kernel's memory limit, before the whole-macro decks saved
-only what they write (`doc/failures/ci-memory-whole-macro.md`).
+The CI run of 782d334 took 65.8 minutes on 8 cores, which misses both the 30 minutes we aim at and 40 minutes.
+The time is set by the amount of simulation, not by its order (`doc/failures/ci-run-time.md`). A profiled
+`signoff run` of the same design used 397 CPU-minutes. Its spec check took 44 minutes with the eight cores
+busy throughout, and its fault check 22 minutes, because the low-pass fault reruns the model bench at three
+corners in two waves. Twenty-one whole-macro runs of 14.22 ms at about 12 CPU-minutes each (nine step runs,
+the model bench's six and six more in the fault check) and 33 calibration runs take most of it. A looser
+trtol halves each step run with the same gain, but it made the cosimulated logic report time reversals, so
+it is not used. The run of 2637600 took 59.0 minutes. The first CI run of this configuration (b9425aa) lost
+the chain run and one step run to the kernel's memory limit, before the whole-macro decks saved only what
+they write (`doc/failures/ci-memory-whole-macro.md`).

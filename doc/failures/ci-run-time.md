@@ -40,6 +40,11 @@ movement was the reading's, not the circuit's: the held iout rings from one solv
 gain to 0.1 %, and +400 fF gives 2.395 nA/fF both at trtol 1 and 7. At ss_cold (decks of the CI run of
 0467a2b) the -200 fF gain is 1.992 nA/fF at trtol 1 and 1.994 at 7, in 6.2 minutes in place of about 12.
 
-Fix: the step deck, which both the step bench and the model bench run, sets xtrtol to 7. That halves 21 of
-the whole-macro runs. The chain and calibration decks keep trtol 1, because they hold the comparator's
-decisions, which the solver once upset (`doc/failures/comparator-late-flip.md`).
+Then we set xtrtol to 7 in the step deck, which both the step bench and the model bench run. In the CI run of
+dad42fb 14 of those 15 runs printed "time reversal ... in Icarus Shim VPI" errors from the cosimulated logic
+(none in the runs of 0467a2b at trtol 1, none in the eight runs above), so both benches failed. The shim reports
+that ngspice went back behind a time that the logic had already reached, as after a rejected time point. We took the
+option out again in 2c7e22f. The chain and calibration decks had kept trtol 1 throughout.
+
+Not fixed: CI stays at about an hour. Loosening trtol needs the cosimulation to stay ahead of the solver's
+rejected steps first, which we have not looked into.
