@@ -10,7 +10,7 @@ import sys
 import numpy as np
 
 from . import MeasureError
-from .sampling import at, first_rise, held
+from .sampling import at, average, first_rise, held
 from .spicedata import read_wrdata
 
 
@@ -23,12 +23,19 @@ def end_of_s1(first_edge, period, moment):
     return first_edge + cycles * period + 0.49 * period
 
 
-def incremental_gain(time, iout, first_edge, period, step_at, step_ff, cycles=100):
-    """nA per fF from the cycle before the step to `cycles` sensor cycles after it."""
+def incremental_gain(time, iout, first_edge, period, step_at, step_ff, cycles=100, window=HELD_WINDOW_S):
+    """nA per fF from the cycle before the step to `cycles` sensor cycles after it.
+
+    With no window, iout is read at the end of s1 itself, as for the model, which writes one point a cycle.
+    """
     if step_ff == 0:
         raise MeasureError("the step of capacitance is zero")
-    before = held(time, iout, end_of_s1(first_edge, period, step_at - period), HELD_WINDOW_S)
-    after = held(time, iout, end_of_s1(first_edge, period, step_at + cycles * period), HELD_WINDOW_S)
+
+    def read(moment):
+        return at(time, iout, moment) if window is None else held(time, iout, moment, window)
+
+    before = read(end_of_s1(first_edge, period, step_at - period))
+    after = read(end_of_s1(first_edge, period, step_at + cycles * period))
     return (after - before) * 1e9 / step_ff, before
 
 
@@ -42,19 +49,6 @@ def wake_glitch(time, iout, first_edge, period, ready_at, until):
         raise MeasureError("no whole cycle between ready and the end of the window")
     reference = held(time, iout, reference_at, HELD_WINDOW_S)
     return max(abs(held(time, iout, moment, HELD_WINDOW_S) - reference) for moment in moments)
-
-
-def average(time, value, start, stop):
-    time = np.asarray(time, dtype=float)
-    if not time[0] <= start < stop <= time[-1]:
-        raise MeasureError(f"the window {start:.6g} to {stop:.6g} s is not inside the run")
-    inside = (time >= start) & (time <= stop)
-    if inside.sum() < 3:
-        raise MeasureError("fewer than three time points in the window")
-    # trapezoids on the points inside, plus the window's own ends
-    points = np.concatenate([[start], time[inside], [stop]])
-    values = np.interp(points, time, np.asarray(value, dtype=float))
-    return float(np.trapezoid(values, points) / (stop - start))
 
 
 def main(argv=None):

@@ -18,7 +18,7 @@ from pathlib import Path
 import numpy as np
 
 from . import MeasureError
-from .chain import incremental_gain
+from .chain import HELD_WINDOW_S, incremental_gain
 from .spicedata import read_wrdata
 
 SOURCES = ["rtl/control.sv", *sorted(str(path) for path in Path("rtl/model").glob("*.sv")), "benches/model/model_clocks.sv"]
@@ -191,12 +191,13 @@ def model_step(folder, overrides, step_ff):
     return output
 
 
-def step_gain(step_file, baseline_file, vectors=("iout",)):
+def step_gain(step_file, baseline_file, window=HELD_WINDOW_S):
     """nA/fF of a step run less the run without the step, 100 sensor cycles after the step."""
-    step = read_wrdata(step_file, list(vectors))
-    baseline = read_wrdata(baseline_file, list(vectors))
-    gain, _ = incremental_gain(step["x"], step["iout"], FIRST_EDGE_S, PERIOD_S, STEP_AT_S, STEP_FF)
-    drift, _ = incremental_gain(baseline["x"], baseline["iout"], FIRST_EDGE_S, PERIOD_S, STEP_AT_S, STEP_FF)
+    step = read_wrdata(step_file, ["iout"])
+    baseline = read_wrdata(baseline_file, ["iout"])
+    gain, _ = incremental_gain(step["x"], step["iout"], FIRST_EDGE_S, PERIOD_S, STEP_AT_S, STEP_FF, window=window)
+    drift, _ = incremental_gain(baseline["x"], baseline["iout"], FIRST_EDGE_S, PERIOD_S, STEP_AT_S, STEP_FF,
+                                window=window)
     return gain - drift
 
 
@@ -244,7 +245,7 @@ def main(argv=None):
     print(f"flatness_db = {flatness:.3g}")
     print(f"band_gain_na_per_ff = {points[REFERENCE_HZ] / AMPLITUDE_FF * 1e9:.4g}")
 
-    model_gain = step_gain(model_step(folder, overrides, STEP_FF), model_step(folder, overrides, 0.0))
+    model_gain = step_gain(model_step(folder, overrides, STEP_FF), model_step(folder, overrides, 0.0), window=None)
     transistors.wait()
     transistor_log.close()
     if transistors.returncode:

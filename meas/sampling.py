@@ -13,23 +13,29 @@ def at(time, value, moment):
     return float(np.interp(moment, time, np.asarray(value, dtype=float)))
 
 
+def average(time, value, start, stop):
+    """The time average over start to stop, of the waveform taken as linear between points."""
+    time = np.asarray(time, dtype=float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"the window {start:.6g} to {stop:.6g} s is not inside the run")
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 3:
+        raise MeasureError("fewer than three time points in the window")
+    # trapezoids on the points inside, plus the window's own ends
+    points = np.concatenate([[start], time[inside], [stop]])
+    values = np.interp(points, time, np.asarray(value, dtype=float))
+    return float(np.trapezoid(values, points) / (stop - start))
+
+
 def held(time, value, moment, window):
-    """The mean over the window that ends at moment, of the waveform taken as linear between points.
+    """The mean over the window that ends at moment.
 
     A held switched-capacitor output rings from one trapezoidal solver step to the next, so a reading at
     one instant lands anywhere in that alternation, and the mean over a few steps does not.
     """
     if window <= 0:
         raise MeasureError("the window must be longer than zero")
-    start = moment - window
-    at(time, value, start)
-    at(time, value, moment)
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    inside = (time > start) & (time < moment)
-    points = np.concatenate([[start], time[inside], [moment]])
-    values = np.interp(points, time, value)
-    return float(np.trapezoid(values, points) / window)
+    return average(time, value, moment - window, moment)
 
 
 def first_rise(time, value, threshold, after=0.0):

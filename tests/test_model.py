@@ -139,7 +139,10 @@ def test_step_gain_less_baseline(tmp_path):
     # -200 fF at 2.5 nA/fF lowers iout by 500 nA; the baseline drifts up by 10 nA over the window
     write_rows(step, [(t, 1e-6 + (t > model_bench.STEP_AT_S) * -500e-9 + 1e-7 * t) for t in times])
     write_rows(baseline, [(t, 1e-6 + 1e-7 * t) for t in times])
-    assert model_bench.step_gain(step, baseline) == pytest.approx(2.5, rel=1e-6)
+    assert model_bench.step_gain(step, baseline, window=None) == pytest.approx(2.5, rel=1e-6)
+    # one point a cycle is too few for the transistors' mean over the end of s1
+    with pytest.raises(MeasureError):
+        model_bench.step_gain(step, baseline)
 
 
 def test_step_gain_missing_file(tmp_path):

@@ -19,7 +19,7 @@ def test_held_cancels_step_to_step_ringing():
 
 
 def test_held_known_ramp_and_sign():
-    time = np.linspace(0, 1e-3, 11)
+    time = np.linspace(0, 1e-3, 101)
     rising = 2.0 * time
     assert held(time, rising, 0.5e-3, 0.2e-3) == pytest.approx(2.0 * 0.4e-3, rel=1e-9)
     assert held(time, -rising, 0.5e-3, 0.2e-3) == pytest.approx(-2.0 * 0.4e-3, rel=1e-9)

@@ -87,8 +87,8 @@ come from the runs named with them, all on the extracted core and the other bloc
 - The trim bench reads ca_out as its mean over the last 24.8 us of each cycle. In the CI run of 0467a2b
   trim_lsb was 7.17 fF worst (1.98 V, 70 C) and trim_range 211.0 fF worst (tt, 1.8 V), with 8.41 fF and
   172.2 fF at the process corners (printed rows).
-- iout is read as its mean over the last 20 us of s1 in the step, model and chain benches, because the held
-  output rings from one solver step to the next (`doc/failures/step-reading-ringing.md`). Read at one instant,
+- The transistor runs of the step, model and chain benches read iout as its mean over the last 20 us of s1,
+  because the held output rings from one solver step to the next (`doc/failures/step-reading-ringing.md`). Read at one instant,
   the CI run of 0467a2b gave model_agreement 4.16 % at tt, a failure. Its own step and model runs read by the
   present code give gain_untrimmed 1.987 to 1.992 (ss_cold), 2.394 (tt) and 2.954 to 2.962 nA/fF (ff_hot), and
   model_agreement 2.19 % (tt), 1.91 % (ss_cold) and 2.5 % (ff_hot). The CI run of dad42fb, which read the same

@@ -24,8 +24,9 @@ or lowering the priority of some runs could not shorten the spec check. The faul
 at three corners, and signoff ran two of them before the third, so it lasted two transistor runs.
 
 Most of the time points of a step run are taken at the clock edges. Because the deck holds XSPICE devices
-(the cosimulated logic and its bridges), ngspice lowers trtol from its usual 7 to 1 there. Runs of step.sp
-at tt with the -200 fF step and with no step, at other solver settings:
+(the cosimulated logic and its bridges), ngspice lowers trtol from its usual 7 to 1 there. We reran the decks
+that `signoff sim signoff/canal.toml step --corner tt` wrote for caf3979, with the -200 fF step and with no
+step, at other solver settings:
 
 | setting | time points | run time | -200 fF gain, one instant | -200 fF gain, mean over 20 us |
 |---|---|---|---|---|

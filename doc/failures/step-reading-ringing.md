@@ -13,7 +13,8 @@ Any change that moved the solver's steps moved the figures: a run with reltol 1e
 read 2.393 nA/fF at tt. The same error made the faster solver settings look wrong (`doc/failures/ci-run-time.md`).
 
 Fix: meas/chain.py reads iout as its mean over the last 20 us of s1, which spans several solver steps of a
-settled, held level (meas.sampling.held). On the same runs of 0467a2b the step gains became 2.394 and
+settled, held level (meas.sampling.held). The model writes one point a cycle and has no ringing, so its
+output is still read at the instant. On the same runs of 0467a2b the step gains became 2.394 and
 2.394 nA/fF at tt, 1.992 and 1.987 at ss_cold and 2.954 and 2.962 at ff_hot, and the reltol 1e-4 runs read
 2.394 (tt) and 2.954 (ff_hot). model_agreement became 2.19 %, 1.91 % and 2.5 %. The wake-up glitch is read
 the same way.
