@@ -167,7 +167,8 @@ it matters, what was changed, and the testbench or run that now covers it.
        gain, the trim step, the V-to-I's transconductance and rest current and the mirror's ratio are
        simulated at the corner through the netlist under test, with the extracted core
        (meas/model_params.py).
-     - model (error_pct at every corner, against its own transistor run of the -200 fF step)
+     - step (error_pct at every corner: the model's -200 fF step against the step bench's own
+       transistor run of it, parameters simulated in the same bench)
    * - 21
      - A reset test from random 0/1 register states passes a deleted reset assignment. trim then holds a
        known value (code 17, say), so no output is unknown, while silicon with cal_en low keeps about

@@ -1,6 +1,7 @@
 """Benches at the crossings of supply, temperature, process and passives that CI does not run."""
 
 import argparse
+import importlib
 import math
 import re
 import subprocess
@@ -108,9 +109,19 @@ def span(values):
 # RUNS
 
 def width(bench):
-    """Simulations that one run of a bench keeps going at once."""
-    match = re.search(r"meas\.variants\s+\S+((?:\s+\S+=\S+)+)", bench.get("command", ""))
-    return len(match.group(1).split()) if match else 1
+    """Simulations that one run of a bench keeps going at once.
+
+    A command of meas.variants runs one deck per group of settings. A command bench of our own
+    module says how many long simulations it keeps going in its SIDE_BY_SIDE.
+    """
+    command = bench.get("command", "")
+    match = re.search(r"meas\.variants\s+\S+((?:\s+\S+=\S+)+)", command)
+    if match:
+        return len(match.group(1).split())
+    match = re.match(r"\s*python3\s+-m\s+meas\.(\w+)", command)
+    if match:
+        return getattr(importlib.import_module(f"meas.{match[1]}"), "SIDE_BY_SIDE", 1)
+    return 1
 
 
 def run(config, bench, crossing, out, samples):

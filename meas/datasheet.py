@@ -61,9 +61,9 @@ def deck_holds_core(deck):
 def source_of(spec, benches):
     """Where a row's figure comes from: the model, the RTL, the routed logic, or transistors."""
     bench_name = spec["figure"].split(".")[0]
+    if spec["figure"] == "step.error_pct":
+        return "model against transistors (extracted core, other blocks schematic)"
     if bench_name == "model":
-        if spec["figure"].endswith("error_pct"):
-            return "model against transistors (extracted core, other blocks schematic)"
         return "model, with parameters from block simulations (extracted core, other blocks schematic)"
     if bench_name == "logic":
         return "RTL in Icarus Verilog"

@@ -45,7 +45,7 @@ def response(spec, output):
 
 def step(spec, output, corner="tt"):
     plt = pyplot()
-    folder = spec / "model" / corner
+    folder = spec / "step" / corner
     model = read_wrdata(need(folder / "model" / "step.txt"), ["iout"])
     model_base = read_wrdata(need(folder / "model" / "no_step.txt"), ["iout"])
     figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
@@ -53,7 +53,7 @@ def step(spec, output, corner="tt"):
     # leaves out the transistors' switching edges and their solver ringing.
     moments = model["x"]
     axes.plot(moments * 1e3, (model["iout"] - model_base["iout"]) * 1e9, "o", markersize=2, label="model")
-    step_run, base_run = (read_wrdata(need(folder / "transistors" / run / "step.txt"), ["iout"]) for run in ("v1", "v2"))
+    step_run, base_run = (read_wrdata(need(folder / run / "step.txt"), ["iout"]) for run in ("v1", "v3"))
     moments = moments[(moments >= HELD_WINDOW_S) & (moments <= min(step_run["x"][-1], base_run["x"][-1]))]
     transistors = np.array([held(step_run["x"], step_run["iout"], moment, HELD_WINDOW_S)
                             - held(base_run["x"], base_run["iout"], moment, HELD_WINDOW_S) for moment in moments])

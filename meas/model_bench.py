@@ -1,9 +1,9 @@
-"""The real-number model at the corner: its response at real clocks and its step against the transistors.
+"""The real-number model at the corner: its response at real clocks.
 
-Parameters come from block simulations at the corner (meas.model_params). At real clocks the model
-runs once per sine frequency, and iout is fitted with a + b sin + c cos over whole sensor cycles.
-At scaled clocks the model and the transistors take the same step of the step bench, each less a
-run without the step, read 100 sensor cycles after it.
+Parameters come from block simulations at the corner (meas.model_params). The model runs once per
+sine frequency, and iout is fitted with a + b sin + c cos over whole sensor cycles. No transistor
+step runs here: the step bench compares the model's step with its own transistor runs
+(meas.step_bench).
 """
 
 import argparse
@@ -18,8 +18,6 @@ from pathlib import Path
 import numpy as np
 
 from . import MeasureError
-from .chain import HELD_WINDOW_S, incremental_gain
-from .spicedata import read_wrdata
 
 SOURCES = ["rtl/control.sv", *sorted(str(path) for path in Path("rtl/model").glob("*.sv")), "benches/model/model_clocks.sv"]
 HIGHPASS_HZ = [0.012, 0.016, 0.02, 0.025, 0.03, 0.035, 0.04, 0.05, 0.06, 0.08]
@@ -30,11 +28,6 @@ AMPLITUDE_FF = 100.0
 
 REAL_CLOCKS = {"FS_HZ": 10.0e3, "FLP_HZ": 1.0e3, "FHP_HZ": 40.0}
 SCALED_CLOCKS = {"FS_HZ": 10.0e3, "FLP_HZ": 10.0e3, "FHP_HZ": 400.0}
-FIRST_EDGE_S = 50e-6
-PERIOD_S = 100e-6
-STEP_AT_S = 4.02e-3
-STEP_FF = -200.0
-STOP_S = 14.22e-3
 
 # JSON key of each model parameter
 PARAMETERS = {
@@ -87,6 +80,17 @@ def corner_overrides(params):
         raise MeasureError("the hold's gain or the comparator's polarity has no sign")
     values["OS_SIGN"] = math.copysign(1.0, float(params["os_gain"]))
     return values
+
+
+def corner_parameters(root, folder):
+    """Block simulations at the corner into root/params.json, and the model's overrides from them."""
+    params_file = root / "params.json"
+    result = subprocess.run([sys.executable, "-m", "meas.model_params", str(params_file), "--folder", str(root)])
+    if result.returncode or not params_file.is_file():
+        raise MeasureError("the block simulations failed")
+    overrides = corner_overrides(json.loads(params_file.read_text()))
+    write_corner(folder / "model_corner.svh", overrides)
+    return overrides
 
 
 def write_corner(path, values):
@@ -179,34 +183,6 @@ def response_figures(points):
     return highpass, lowpass, flatness
 
 
-# SCALED CLOCKS
-
-def model_step(folder, overrides, step_ff):
-    name = "step" if step_ff else "no_step"
-    image = folder / f"{name}.vvp"
-    settings = {**SCALED_CLOCKS, "TSTEP_S": STEP_AT_S, "DSTEP_FF": step_ff, "STOP_S": STOP_S}
-    compile_bench(folder, "step_tb", settings, image)
-    output = folder / f"{name}.txt"
-    run_vvp(image, f"+out={output}", log=folder / f"{name}.log")
-    return output
-
-
-def step_gain(step_file, baseline_file, window=HELD_WINDOW_S):
-    """nA/fF of a step run less the run without the step, 100 sensor cycles after the step."""
-    step = read_wrdata(step_file, ["iout"])
-    baseline = read_wrdata(baseline_file, ["iout"])
-    gain, _ = incremental_gain(step["x"], step["iout"], FIRST_EDGE_S, PERIOD_S, STEP_AT_S, STEP_FF, window=window)
-    drift, _ = incremental_gain(baseline["x"], baseline["iout"], FIRST_EDGE_S, PERIOD_S, STEP_AT_S, STEP_FF,
-                                window=window)
-    return gain - drift
-
-
-def error_pct(model, transistors):
-    if transistors == 0:
-        raise MeasureError("the transistors show no incremental current")
-    return abs(model - transistors) / abs(transistors) * 100
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="model figures at one corner")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
@@ -218,20 +194,7 @@ def main(argv=None):
     folder = root / "model"
     folder.mkdir(parents=True, exist_ok=True)
 
-    # The transistor step and its baseline take longest, so they start first.
-    transistor_folder = root / "transistors"
-    transistor_log = open(root / "transistors.log", "w")
-    transistors = subprocess.Popen(
-        [sys.executable, "-m", "meas.variants", "benches/step.sp", f"dstep={STEP_FF:g}f", "tstep=1",
-         "--folder", str(transistor_folder)], stdout=transistor_log, stderr=subprocess.STDOUT)
-
-    params_file = root / "params.json"
-    result = subprocess.run([sys.executable, "-m", "meas.model_params", str(params_file)])
-    if result.returncode or not params_file.is_file():
-        transistors.kill()
-        raise MeasureError("the block simulations failed")
-    overrides = corner_overrides(json.loads(params_file.read_text()))
-    write_corner(folder / "model_corner.svh", overrides)
+    overrides = corner_parameters(root, folder)
 
     frequencies = sorted(set(HIGHPASS_HZ + BAND_HZ + LOWPASS_HZ))
     with ThreadPoolExecutor(max_workers=options.jobs) as pool:
@@ -244,16 +207,6 @@ def main(argv=None):
     print(f"lowpass_hz = {lowpass:.4g}")
     print(f"flatness_db = {flatness:.3g}")
     print(f"band_gain_na_per_ff = {points[REFERENCE_HZ] / AMPLITUDE_FF * 1e9:.4g}")
-
-    model_gain = step_gain(model_step(folder, overrides, STEP_FF), model_step(folder, overrides, 0.0), window=None)
-    transistors.wait()
-    transistor_log.close()
-    if transistors.returncode:
-        raise MeasureError(f"the transistor step runs failed, see {root / 'transistors.log'}")
-    transistor_gain = step_gain(transistor_folder / "v1" / "step.txt", transistor_folder / "v2" / "step.txt")
-    print(f"model_step_na_per_ff = {model_gain:.4g}")
-    print(f"transistor_step_na_per_ff = {transistor_gain:.4g}")
-    print(f"error_pct = {error_pct(model_gain, transistor_gain):.3g}")
 
 
 if __name__ == "__main__":

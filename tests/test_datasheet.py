@@ -58,3 +58,11 @@ def test_template_without_marker(tmp_path):
     with pytest.raises(MeasureError):
         datasheet.main([str(template), str(tmp_path / "out.md"), "--table",
                         f"{CASES}/config.toml:{CASES}/table.md", "--run", "x"])
+
+
+def test_model_agreement_is_model_against_transistors():
+    benches = {"step": {"name": "step", "command": "python3 -m meas.step_bench", "cell": ["charge_amp", "ota"]}}
+    agreement = datasheet.source_of({"name": "model_agreement", "figure": "step.error_pct"}, benches)
+    gain = datasheet.source_of({"name": "gain_untrimmed", "figure": "step.gain_na_per_ff"}, benches)
+    assert agreement.startswith("model against transistors")
+    assert gain.startswith("transistors, extracted core")

@@ -120,37 +120,6 @@ def test_band_not_reached_fails():
         model_bench.response_figures(first_order(0.035, 21.0, [0.01, 0.05, 0.1, 1.0, 2.0, 40.0]))
 
 
-def test_error_against_transistors():
-    assert model_bench.error_pct(2.47, 2.40) == pytest.approx(2.9166, rel=1e-3)
-    assert model_bench.error_pct(2.33, 2.40) == pytest.approx(2.9166, rel=1e-3)
-    assert model_bench.error_pct(-2.4, 2.4) == pytest.approx(200.0)
-    with pytest.raises(MeasureError):
-        model_bench.error_pct(2.4, 0.0)
-
-
-def write_rows(path, rows):
-    path.write_text("".join(f"{t:.9e} {i:.9e}\n" for t, i in rows))
-
-
-def test_step_gain_less_baseline(tmp_path):
-    period = model_bench.PERIOD_S
-    times = [model_bench.FIRST_EDGE_S + k * period + 0.49 * period for k in range(160)]
-    step, baseline = tmp_path / "step.txt", tmp_path / "baseline.txt"
-    # -200 fF at 2.5 nA/fF lowers iout by 500 nA; the baseline drifts up by 10 nA over the window
-    write_rows(step, [(t, 1e-6 + (t > model_bench.STEP_AT_S) * -500e-9 + 1e-7 * t) for t in times])
-    write_rows(baseline, [(t, 1e-6 + 1e-7 * t) for t in times])
-    assert model_bench.step_gain(step, baseline, window=None) == pytest.approx(2.5, rel=1e-6)
-    # one point a cycle is too few for the transistors' mean over the end of s1
-    with pytest.raises(MeasureError):
-        model_bench.step_gain(step, baseline)
-
-
-def test_step_gain_missing_file(tmp_path):
-    write_rows(tmp_path / "step.txt", [(0.0, 1e-6), (1.0, 1e-6)])
-    with pytest.raises(MeasureError):
-        model_bench.step_gain(tmp_path / "step.txt", tmp_path / "none.txt")
-
-
 def test_corner_overrides_needs_every_parameter():
     params = {key: 1.0 for key in model_bench.PARAMETERS.values()}
     params["os_gain"] = -0.98

@@ -1,0 +1,57 @@
+import pytest
+
+from meas import MeasureError
+from meas import step_bench
+
+
+def test_error_against_transistors():
+    assert step_bench.error_pct(2.47, 2.40) == pytest.approx(2.9166, rel=1e-3)
+    assert step_bench.error_pct(2.33, 2.40) == pytest.approx(2.9166, rel=1e-3)
+    assert step_bench.error_pct(-2.4, 2.4) == pytest.approx(200.0)
+    with pytest.raises(MeasureError):
+        step_bench.error_pct(2.4, 0.0)
+
+
+def write_rows(path, rows):
+    path.write_text("".join(f"{t:.9e} {i:.9e}\n" for t, i in rows))
+
+
+def test_step_gain_less_baseline(tmp_path):
+    period = step_bench.PERIOD_S
+    times = [step_bench.FIRST_EDGE_S + k * period + 0.49 * period for k in range(160)]
+    step, baseline = tmp_path / "step.txt", tmp_path / "baseline.txt"
+    # -200 fF at 2.5 nA/fF lowers iout by 500 nA; the baseline drifts up by 10 nA over the window
+    write_rows(step, [(t, 1e-6 + (t > step_bench.STEP_AT_S) * -500e-9 + 1e-7 * t) for t in times])
+    write_rows(baseline, [(t, 1e-6 + 1e-7 * t) for t in times])
+    assert step_bench.step_gain(step, baseline, -200.0, window=None) == pytest.approx(2.5, rel=1e-6)
+    # one point a cycle is too few for the transistors' mean over the end of s1
+    with pytest.raises(MeasureError):
+        step_bench.step_gain(step, baseline, -200.0)
+
+
+def test_step_gain_missing_file(tmp_path):
+    write_rows(tmp_path / "step.txt", [(0.0, 1e-6), (1.0, 1e-6)])
+    with pytest.raises(MeasureError):
+        step_bench.step_gain(tmp_path / "step.txt", tmp_path / "none.txt", -200.0)
+
+
+def test_step_gain_sign_follows_the_step(tmp_path):
+    period = step_bench.PERIOD_S
+    times = [step_bench.FIRST_EDGE_S + k * period + 0.49 * period for k in range(160)]
+    step, baseline = tmp_path / "step.txt", tmp_path / "baseline.txt"
+    # +400 fF at 2.5 nA/fF raises iout by 1 uA, with a flat baseline
+    write_rows(step, [(t, 1e-6 + (t > step_bench.STEP_AT_S) * 1e-6) for t in times])
+    write_rows(baseline, [(t, 1e-6) for t in times])
+    assert step_bench.step_gain(step, baseline, 400.0, window=None) == pytest.approx(2.5, rel=1e-6)
+    assert step_bench.step_gain(step, baseline, -400.0, window=None) == pytest.approx(-2.5, rel=1e-6)
+    # the step and the baseline swapped give the opposite sign
+    assert step_bench.step_gain(baseline, step, 400.0, window=None) == pytest.approx(-2.5, rel=1e-6)
+
+
+def test_main_fails_without_its_runs(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(MeasureError):
+        step_bench.main(["--deck", str(tmp_path / "none.sp"), "--folder", str(tmp_path), "--vdd", "1.8"])
+    with pytest.raises(MeasureError):
+        step_bench.main(["--folder", str(tmp_path)])

@@ -165,8 +165,10 @@ everything failing is on the pending list.
   `doc/charge_amp-layout.png`.
 - The control logic through the stock OpenROAD flow: `make flow` (about 1.5 minutes on one core, in
   `build/flow/`). The routed layout is not committed.
-- One bench of the model at one corner: `signoff sim signoff/canal.toml model --corner tt` (about 10
-  minutes, most of it the transistor step run that it compares against).
+- One bench of the model at one corner: `signoff sim signoff/canal.toml model --corner tt` (about 1
+  minute: the block simulations and the model at real clocks). The model's step against the transistors is
+  the step bench's: `signoff sim signoff/canal.toml step --corner tt` (about 12 minutes, three whole-macro
+  runs side by side).
 - The datasheet: after `make signoff` (or with `SIGNOFF_RUNS=` naming another run's `build/signoff`),
   `make datasheet RUN="words naming the run"` redraws the plots and writes `doc/datasheet.md`. The plots need
   matplotlib (`requirements-doc.txt`), which CI does not install because it makes no plots.

@@ -39,14 +39,20 @@ starts at the high-pass release with a phase that leaves no start-up transient i
 at the estimated corner. highpass_hz and lowpass_hz are the -3 dB points against the gain at 1 Hz,
 interpolated in log-log, and flatness_db is the largest deviation from it between 0.1 and 5 Hz.
 
-At scaled clocks the model and its own transistor run of `benches/step.sp` take the step bench's -200 fF
-step at 4.02 ms with calibration off, and each has its no-step run taken off. error_pct compares the
-incremental current 100 sensor cycles after the step.
+It runs no whole-macro transistor step, so a fault that moves a model figure reruns only the block
+simulations and the model.
+
+`python3 -m meas.step_bench` is the `step` bench. Beside its three transistor runs of `benches/step.sp`
+(-200 fF, +400 fF and no step at 4.02 ms, calibration off) it makes the model's parameters from its own
+block simulations at the same corner and runs the model's -200 fF step and a no-step run at the scaled
+clocks. Each has its no-step run taken off, and error_pct compares the incremental current 100 sensor
+cycles after the step. Nothing is shared with the model bench: each bench simulates its own parameters.
 
 The transistor runs read iout as its mean over the last 20 us of s1, because the held output rings from one
 solver step to the next (`doc/failures/step-reading-ringing.md`). Read that way, the -200 fF gain of the
-model bench's transistor runs in the signoff run of caf3979 (reltol 1e-3) was 2.3935 nA/fF at tt and
-2.9527 at ff_hot, and reruns of the same decks at reltol 1e-4 gave 2.3938 and 2.9536.
+transistor runs that the model bench made in the signoff run of caf3979 (reltol 1e-3) was 2.3935 nA/fF at tt
+and 2.9527 at ff_hot, and reruns of the same decks at reltol 1e-4 gave 2.3938 and 2.9536. The model writes one
+point a cycle, at the end of s1, and is read there.
 
 The model's own tests (`tests/test_model.py`) give each module a known answer: a gain of exactly 4, a
 low-pass pole of 0.75 per cycle, the high-pass gain and one bleed, one trim code, the hold and the V-to-I,

@@ -47,5 +47,13 @@ dad42fb 14 of those 15 runs printed "time reversal ... in Icarus Shim VPI" error
 that ngspice went back behind a time that the logic had already reached, as after a rejected time point. We took the
 option out again in 2c7e22f. The chain and calibration decks had kept trtol 1 throughout.
 
-Not fixed: CI stays at about an hour. Loosening trtol needs the cosimulation to stay ahead of the solver's
-rejected steps first, which we have not looked into.
+Loosening trtol needs the cosimulation to stay ahead of the solver's rejected steps first, which we have
+not looked into.
+
+Fix: model_agreement is read from the step bench (`step.error_pct`). The step bench already holds the
+-200 fF transistor step and its no-step run; it now also simulates the model's parameters at its own
+corner and runs the model's step beside them (`meas/step_bench.py`). The model bench keeps the response
+at real clocks and runs no whole-macro transistor step, so the spec check loses the model bench's six
+runs (about 72 CPU-minutes) and the low-pass fault's rerun of the model bench loses its six (about 62).
+`signoff sim signoff/canal.toml step --corner tt` then took 12.4 minutes on an idle machine and gave
+gain_untrimmed 2.394 nA/fF and error_pct 2.19 %; the model bench at tt took 43 s.
