@@ -28,9 +28,9 @@ Verilog, with its parameters from block simulations at each corner. The datashee
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 782d334 (2026-12-22, 65.8
-minutes on 8 cores, ending SIGNOFF PASS for `canal` and for `charge_amp`), at the corners of the
-specification (tt; ss_cold: ss, 1.62 V, 0 C, resistors and capacitors high; ff_hot: ff, 1.98 V, 70 C,
+Every figure below comes from one run of `.ci/run` on a clean clone of commit fe7e80c with an empty HOME
+(2026-12-23, 28.6 minutes on 8 cores, ending SIGNOFF PASS for `canal` and for `charge_amp`), at the corners
+of the specification (tt; ss_cold: ss, 1.62 V, 0 C, resistors and capacitors high; ff_hot: ff, 1.98 V, 70 C,
 resistors and capacitors low). The charge amplifier core is simulated from its extracted layout in every bench
 that holds it; the other blocks are schematics with estimated wire loads. signoff marks these rows "met on the
 schematic" because some blocks are schematic. Whole-chain runs use scaled clocks (clk_lp = clk_s = 10 kHz,
@@ -41,21 +41,21 @@ clk_hp = 400 Hz).
 | residual_offset | at most 25 fF | 5.78 fF worst of 30 mismatch samples (ss_cold sample 4), 0.08 fF least | tt, ss_cold, ff_hot | calibration |
 | offset_untrimmed (printed) | | -27.7 to 38.9 fF over the 30 samples | tt, ss_cold, ff_hot | calibration |
 | wakeup | at most 3 ms | 1.93 ms, from the settling of the bias current, the C-to-V and the gain-of-4 outputs | tt, ss_cold, ff_hot | calibration |
-| trim_lsb | at most 8 fF | 7.42 fF worst (1.62 V, 0 C) | tt at 1.62/1.98 V, 0/70 C | trim |
-| trim_range | at least 200 fF | 207.1 fF worst (1.62 V, 70 C) | tt at 1.62/1.98 V, 0/70 C | trim |
-| trim_lsb_corners, trim_range_corners (printed) | | 9.95 fF at ss_cold, 172.7 fF at ff_hot | tt, ss_cold, ff_hot | trim |
+| trim_lsb | at most 8 fF | 7.17 fF worst (1.98 V, 70 C), read as each cycle's mean over its last 24.8 us | tt at 1.62/1.98 V, 0/70 C | trim |
+| trim_range | at least 200 fF | 211.6 fF worst (1.98 V, 0 C) | tt at 1.62/1.98 V, 0/70 C | trim |
+| trim_lsb_corners, trim_range_corners (printed) | | 8.41 fF at ss_cold, 172.2 fF at ff_hot | tt, ss_cold, ff_hot | trim |
 | active_current | at most 20 uA | 8.91 uA | tt | chain |
 | powerdown_current | at most 200 nA | 3.39 nA | ff_hot | powerdown |
 | phase_margin | at least 60 deg | 68.3 deg worst of 17 loops (output stage in s1 at 0.1 uA, ss_cold), by voltage and current injection | tt, ss_cold, ff_hot | stability |
 | bias_startup | at most 3 ms | 0.90 ms (slow supply ramp), 0.005 ms (pd release) | tt, ss_cold, ff_hot | startup |
-| gain_untrimmed | 1.875 to 3.125 nA/fF | 1.979 to 1.994 (ss_cold), 2.398 to 2.409 (tt), 2.940 to 2.974 (ff_hot), at -200 and +400 fF less a no-step run | tt, ss_cold, ff_hot | step |
-| chain_function | 1.875 to 3.125 nA/fF | 2.391 nA/fF | tt | chain |
-| rest_current (printed) | | 1.049 uA | tt | chain |
+| gain_untrimmed | 1.875 to 3.125 nA/fF | 1.987 to 1.992 (ss_cold), 2.394 (tt), 2.954 to 2.962 (ff_hot), at -200 and +400 fF less a no-step run, iout read as its mean over the last 20 us of s1 | tt, ss_cold, ff_hot | step |
+| chain_function | 1.875 to 3.125 nA/fF | 2.393 nA/fF | tt | chain |
+| rest_current (printed) | | 1.047 uA | tt | chain |
 | cap_ratio | at most 200 | 180 | tt | ratios |
 | hp_corner | 0.025 to 0.05 Hz | 0.03514 to 0.03515 Hz, model at real clocks | tt, ss_cold, ff_hot | model |
 | lp_corner | 15 to 30 Hz | 21.04 Hz, read at iout with the hold, model at real clocks | tt, ss_cold, ff_hot | model |
 | band_flatness | at most 1 dB | 0.494 dB over 0.1 to 5 Hz, model at real clocks | tt, ss_cold, ff_hot | model |
-| model_agreement | at most 3 % | 1.55 % (tt), 1.8 % (ss_cold), 2.91 % (ff_hot): model against its own transistor run of the -200 fF step | tt, ss_cold, ff_hot | model |
+| model_agreement | at most 3 % | 2.19 % (tt), 1.91 % (ss_cold), 2.5 % (ff_hot): the model's -200 fF step against the step bench's transistor run of it, parameters simulated in the same bench | tt, ss_cold, ff_hot | step |
 | logic_bench, logic_reset | 0 | 0 failed checks over 48 cases; 0 unknown or wrong outputs from X and 20 random starts, RTL in Icarus | one run | logic |
 | flow_violations, _setup_slack, _hold_slack, _derate | 0, at least 0, at least 0, at least 5 % | 0 violations, 9.158 ns, 0.0723 ns (fast corner), 5 %, routed logic | slow and fast Liberty | flow |
 | cv_gain (charge_amp) | 0.20 to 0.285 mV/fF | 0.213 (ss_cold) to 0.270 (ff_hot) mV/fF; DRC clean in KLayout and Magic, LVS matched, 624.5 fF of wiring, 8964 um2 | tt, ss_cold, ff_hot | gain, `signoff/charge_amp.toml` |
@@ -64,36 +64,18 @@ Rows of the project's own configuration, from the same run:
 
 | row | limit | figure | corners | bench |
 |---|---|---|---|---|
-| wake_glitch | at most 20 nA | 6.28 nA, from ready (1.85 ms, iout 1.044 uA) until the step | tt | chain |
+| wake_glitch | at most 20 nA | 0.58 nA, from ready (1.85 ms, iout 1.044 uA) until the step | tt | chain |
 | comparator_decision, _mismatch, _high_supply | 0 | 0 decisions that differ from a 1 ns maximum-step run, at each corner, 10 samples at tt, and ss_cold at 1.98 V | tt, ss_cold, ff_hot | comparator |
 | comparator_reference, comparator_hold | 0 | 0 | tt, ss_cold, ff_hot | comparator |
 | powerdown_current_cold | at most 200 nA | 0.96 nA | ss_cold at 1.98 V | powerdown |
 
 All five planted faults were caught in that run: the output stage's Miller capacitor returned to vdd
-(phase_margin), a second unit drawn in the low-pass damping capacitor (lp_corner of the model, 39 Hz in a rerun
-of the model alone at tt), the SAR keeping a rejected bit (logic_bench), the trim's reset assignment deleted
-(logic_reset), and a trim unit moved to the neighbouring bit in the layout script (LVS of `charge_amp`).
+(phase_margin 29.4 deg at ss_cold), a second unit drawn in the low-pass damping capacitor (lp_corner of the
+model, 39.34 Hz at every corner), the SAR keeping a rejected bit (logic_bench, 41 failed checks), the trim's
+reset assignment deleted (logic_reset, 20 wrong outputs), and a trim unit moved to the neighbouring bit in
+the layout script (LVS of `charge_amp`).
 The model's parameters come from block simulations in the same run, on the extracted core and the other
 blocks' schematics (`doc/model.md`), and the figures of the model rows are the model's.
-
-### Changes since that run
-
-Three changes came after 782d334, and no `.ci/run` of the present commit has finished yet. The figures below
-come from the runs named with them, all on the extracted core and the other blocks' schematics.
-
-- The output stage's power-down pull-up xq1 is now 0.42/1 in place of 0.42/0.15, whose leakage at ff_hot had
-  cut the hold loop's gain os_a0 to 5379 (`doc/failures/output_stage-pd-leakage.md`). In the CI run of 0467a2b
-  os_a0 was 20613 (tt), 17390 (ss_cold) and 21887 (ff_hot), and powerdown_current 3.39 nA.
-- The trim bench reads ca_out as its mean over the last 24.8 us of each cycle. In the CI run of 0467a2b
-  trim_lsb was 7.17 fF worst (1.98 V, 70 C) and trim_range 211.0 fF worst (tt, 1.8 V), with 8.41 fF and
-  172.2 fF at the process corners (printed rows).
-- The transistor runs of the step, model and chain benches read iout as its mean over the last 20 us of s1,
-  because the held output rings from one solver step to the next (`doc/failures/step-reading-ringing.md`). Read at one instant,
-  the CI run of 0467a2b gave model_agreement 4.16 % at tt, a failure. Its own step and model runs read by the
-  present code give gain_untrimmed 1.987 to 1.992 (ss_cold), 2.394 (tt) and 2.954 to 2.962 nA/fF (ff_hot), and
-  model_agreement 2.19 % (tt), 1.91 % (ss_cold) and 2.5 % (ff_hot). The CI run of dad42fb, which read the same
-  way, gave chain_function 2.393 nA/fF and wake_glitch 0.58 nA at tt, but its step and model benches failed
-  on a solver setting that was taken out again (`doc/failures/ci-run-time.md`).
 
 Each block's shortest bench was also run once at the crossings that CI does not reach (`make crossings`,
 `doc/crossings.md`, extracted core). calibration and comparator were run there after the latch-node
@@ -177,13 +159,13 @@ everything failing is on the pending list.
 
 ## Run time
 
-The CI run of 782d334 took 65.8 minutes on 8 cores, which misses both the 30 minutes we aim at and 40 minutes.
-The time is set by the amount of simulation, not by its order (`doc/failures/ci-run-time.md`). A profiled
-`signoff run` of the same design used 397 CPU-minutes. Its spec check took 44 minutes with the eight cores
-busy throughout, and its fault check 22 minutes, because the low-pass fault reruns the model bench at three
-corners in two waves. Twenty-one whole-macro runs of 14.22 ms at about 12 CPU-minutes each (nine step runs,
-the model bench's six and six more in the fault check) and 33 calibration runs take most of it. A looser
-trtol halves each step run with the same gain, but it made the cosimulated logic report time reversals, so
-it is not used. The run of 2637600 took 59.0 minutes. The first CI run of this configuration (b9425aa) lost
+The CI run of fe7e80c took 28.6 minutes on 8 cores: 27.1 minutes for the spec check of `canal`, 1.3
+minutes for its four faults, and 11 s for the tests, the builds and `charge_amp`. Ten whole-macro
+transistor runs set it: the step bench's three at each corner (about 12 CPU-minutes each) and the chain
+run, beside 33 calibration runs. The model bench runs no transistor step, so the low-pass fault, which
+reruns it at three corners, takes about a minute. Earlier CI runs took 59.0 (2637600) and 65.8 minutes
+(782d334), when the model bench made its own transistor step runs and the fault reran them
+(`doc/failures/ci-run-time.md`). ngspice keeps trtol at 1 in every deck with the cosimulated logic, because
+a looser one made the logic report time reversals. The first CI run of this configuration (b9425aa) lost
 the chain run and one step run to the kernel's memory limit, before the whole-macro decks saved only what
 they write (`doc/failures/ci-memory-whole-macro.md`).

@@ -50,10 +50,14 @@ option out again in 2c7e22f. The chain and calibration decks had kept trtol 1 th
 Loosening trtol needs the cosimulation to stay ahead of the solver's rejected steps first, which we have
 not looked into.
 
-Fix: model_agreement is read from the step bench (`step.error_pct`). The step bench already holds the
--200 fF transistor step and its no-step run; it now also simulates the model's parameters at its own
-corner and runs the model's step beside them (`meas/step_bench.py`). The model bench keeps the response
-at real clocks and runs no whole-macro transistor step, so the spec check loses the model bench's six
-runs (about 72 CPU-minutes) and the low-pass fault's rerun of the model bench loses its six (about 62).
-`signoff sim signoff/canal.toml step --corner tt` then took 12.4 minutes on an idle machine and gave
-gain_untrimmed 2.394 nA/fF and error_pct 2.19 %; the model bench at tt took 43 s.
+Fix: model_agreement is read from the step bench (`step.error_pct`). The step bench already holds the -200 fF
+transistor step and its no-step run; it now also simulates the model's parameters at its own corner and runs
+the model's step beside them (`meas/step_bench.py`). The model bench keeps the response at real clocks and
+runs no whole-macro transistor step, so the spec check loses the model bench's six runs (about 72 CPU-minutes)
+and the low-pass fault's rerun of the model bench loses its six (about 62). `signoff sim signoff/canal.toml
+step --corner tt` then took 12.4 minutes on an idle machine and gave gain_untrimmed 2.394 nA/fF and error_pct
+2.19 %; the model bench at tt took 43 s (1.8 CPU-minutes for its block simulations and model runs together).
+Each of the two benches simulates the model's parameters itself. The CI run of fe7e80c on a clean clone then
+took 28.6 minutes on 8 cores: 27.1 for the spec check and 1.3 for the four faults, with SIGNOFF PASS and the
+step figures that the re-reading of the 0467a2b runs had given (gain_untrimmed 1.987 to 2.962 nA/fF,
+model_agreement 1.91 to 2.5 %).
