@@ -27,7 +27,6 @@ REFERENCE_HZ = 1.0
 AMPLITUDE_FF = 100.0
 
 REAL_CLOCKS = {"FS_HZ": 10.0e3, "FLP_HZ": 1.0e3, "FHP_HZ": 40.0}
-SCALED_CLOCKS = {"FS_HZ": 10.0e3, "FLP_HZ": 10.0e3, "FHP_HZ": 400.0}
 
 # JSON key of each model parameter
 PARAMETERS = {

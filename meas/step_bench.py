@@ -16,11 +16,11 @@ from pathlib import Path
 import numpy as np
 
 from . import MeasureError
-from . import chain
 from .chain import HELD_WINDOW_S, incremental_gain
-from .model_bench import SCALED_CLOCKS, compile_bench, corner_parameters, run_vvp
+from .model_bench import compile_bench, corner_parameters, run_vvp
 from .spicedata import read_wrdata
 
+SCALED_CLOCKS = {"FS_HZ": 10.0e3, "FLP_HZ": 10.0e3, "FHP_HZ": 400.0}
 FIRST_EDGE_S = 50e-6
 PERIOD_S = 100e-6
 STEP_AT_S = 4.02e-3
@@ -43,13 +43,14 @@ def model_step(folder, overrides, step_ff):
 
 
 def step_gain(step_file, baseline_file, step_ff, window=HELD_WINDOW_S):
-    """nA/fF of a step run less the run without the step, 100 sensor cycles after the step."""
+    """(gain, drift, rest): nA/fF of a step run less the run without the step, 100 sensor cycles after
+    the step; the no-step run's own change over that window in nA/fF; and iout before the step in A."""
     step = read_wrdata(step_file, ["iout"])
     baseline = read_wrdata(baseline_file, ["iout"])
-    gain, _ = incremental_gain(step["x"], step["iout"], FIRST_EDGE_S, PERIOD_S, STEP_AT_S, step_ff, window=window)
+    gain, rest = incremental_gain(step["x"], step["iout"], FIRST_EDGE_S, PERIOD_S, STEP_AT_S, step_ff, window=window)
     drift, _ = incremental_gain(baseline["x"], baseline["iout"], FIRST_EDGE_S, PERIOD_S, STEP_AT_S, step_ff,
                                 window=window)
-    return gain - drift
+    return gain - drift, drift, rest
 
 
 def error_pct(model, transistors):
@@ -63,20 +64,18 @@ def model_gain(root):
     folder = root / "model"
     folder.mkdir(parents=True, exist_ok=True)
     overrides = corner_parameters(root, folder)
-    return step_gain(model_step(folder, overrides, MODEL_STEP_FF), model_step(folder, overrides, 0.0),
-                     MODEL_STEP_FF, window=None)
+    gain, _, _ = step_gain(model_step(folder, overrides, MODEL_STEP_FF), model_step(folder, overrides, 0.0),
+                           MODEL_STEP_FF, window=None)
+    return gain
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="step figures of transistors and model at one corner")
     parser.add_argument("--deck", default="benches/step.sp")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"))
     options = parser.parse_args(argv)
     if not options.folder:
         raise MeasureError("no folder for the runs")
-    if options.vdd is None:
-        raise MeasureError("no supply voltage (SIGNOFF_VDD or --vdd)")
     root = Path(options.folder)
     root.mkdir(parents=True, exist_ok=True)
 
@@ -89,22 +88,25 @@ def main(argv=None):
             model, model_error = model_gain(root), None
         except (MeasureError, ValueError, KeyError, OSError) as error:
             model, model_error = None, error
+        except BaseException:
+            transistors.kill()
+            raise
         transistors.wait()
     if transistors.returncode:
-        raise MeasureError(f"the transistor step runs failed, see {root / 'transistors.log'}")
+        also = f"; the model's step failed too: {model_error}" if model_error else ""
+        raise MeasureError(f"the transistor step runs failed, see {root / 'transistors.log'}{also}")
 
-    baseline = root / BASELINE / "step.txt"
+    gains = {}
     for variant, step_ff in TRANSISTOR_STEPS:
-        chain.main([str(root / variant / "step.txt"), "--vectors", "iout", "--vdd", str(options.vdd),
-                    "--first-edge", f"{FIRST_EDGE_S:g}", "--period", f"{PERIOD_S:g}",
-                    "--step", f"{STEP_AT_S:g}:{step_ff:g}", "--baseline", str(baseline)])
+        gains[step_ff], drift, rest = step_gain(root / variant / "step.txt", root / BASELINE / "step.txt", step_ff)
+        print(f"drift_na_per_ff = {drift:.4g}")
+        print(f"gain_na_per_ff = {gains[step_ff]:.4g}")
+        print(f"rest_ua = {rest * 1e6:.4g}")
     if model_error is not None:
         raise MeasureError(f"the model's step failed: {model_error}")
-    variant = next(name for name, step_ff in TRANSISTOR_STEPS if step_ff == MODEL_STEP_FF)
-    transistor = step_gain(root / variant / "step.txt", baseline, MODEL_STEP_FF)
     print(f"model_step_na_per_ff = {model:.4g}")
-    print(f"transistor_step_na_per_ff = {transistor:.4g}")
-    print(f"error_pct = {error_pct(model, transistor):.3g}")
+    print(f"transistor_step_na_per_ff = {gains[MODEL_STEP_FF]:.4g}")
+    print(f"error_pct = {error_pct(model, gains[MODEL_STEP_FF]):.3g}")
 
 
 if __name__ == "__main__":

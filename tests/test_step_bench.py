@@ -23,7 +23,13 @@ def test_step_gain_less_baseline(tmp_path):
     # -200 fF at 2.5 nA/fF lowers iout by 500 nA; the baseline drifts up by 10 nA over the window
     write_rows(step, [(t, 1e-6 + (t > step_bench.STEP_AT_S) * -500e-9 + 1e-7 * t) for t in times])
     write_rows(baseline, [(t, 1e-6 + 1e-7 * t) for t in times])
-    assert step_bench.step_gain(step, baseline, -200.0, window=None) == pytest.approx(2.5, rel=1e-6)
+    gain, drift, rest = step_bench.step_gain(step, baseline, -200.0, window=None)
+    assert gain == pytest.approx(2.5, rel=1e-6)
+    # 1e-7 A/s from the cycle before the step to 100 cycles after it (101 cycles of 100 us) is
+    # 1.01 pA, -0.00505 nA per fF of a -200 fF step
+    assert drift == pytest.approx(-0.00505, rel=1e-6)
+    # rest is read at the end of s1 of the last whole cycle before the step's cycle: 3.899 ms
+    assert rest == pytest.approx(1e-6 + 1e-7 * 3.899e-3, rel=1e-9)
     # one point a cycle is too few for the transistors' mean over the end of s1
     with pytest.raises(MeasureError):
         step_bench.step_gain(step, baseline, -200.0)
@@ -42,16 +48,17 @@ def test_step_gain_sign_follows_the_step(tmp_path):
     # +400 fF at 2.5 nA/fF raises iout by 1 uA, with a flat baseline
     write_rows(step, [(t, 1e-6 + (t > step_bench.STEP_AT_S) * 1e-6) for t in times])
     write_rows(baseline, [(t, 1e-6) for t in times])
-    assert step_bench.step_gain(step, baseline, 400.0, window=None) == pytest.approx(2.5, rel=1e-6)
-    assert step_bench.step_gain(step, baseline, -400.0, window=None) == pytest.approx(-2.5, rel=1e-6)
+    assert step_bench.step_gain(step, baseline, 400.0, window=None)[0] == pytest.approx(2.5, rel=1e-6)
+    assert step_bench.step_gain(step, baseline, -400.0, window=None)[0] == pytest.approx(-2.5, rel=1e-6)
     # the step and the baseline swapped give the opposite sign
-    assert step_bench.step_gain(baseline, step, 400.0, window=None) == pytest.approx(-2.5, rel=1e-6)
+    assert step_bench.step_gain(baseline, step, 400.0, window=None)[0] == pytest.approx(-2.5, rel=1e-6)
 
 
 def test_main_fails_without_its_runs(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(MeasureError):
-        step_bench.main(["--deck", str(tmp_path / "none.sp"), "--folder", str(tmp_path), "--vdd", "1.8"])
+        step_bench.main(["--deck", str(tmp_path / "none.sp"), "--folder", str(tmp_path)])
     with pytest.raises(MeasureError):
-        step_bench.main(["--folder", str(tmp_path)])
+        step_bench.main([])
