@@ -159,13 +159,14 @@ everything failing is on the pending list.
 
 ## Run time
 
-The CI run of fe7e80c took 28.6 minutes on 8 cores: 27.1 minutes for the spec check of `canal`, 1.3
-minutes for its four faults, and 11 s for the tests, the builds and `charge_amp`. Ten whole-macro
-transistor runs set it: the step bench's three at each corner (about 12 CPU-minutes each) and the chain
-run, beside 33 calibration runs. The model bench runs no transistor step, so the low-pass fault, which
-reruns it at three corners, takes about a minute. Earlier CI runs took 59.0 (2637600) and 65.8 minutes
-(782d334), when the model bench made its own transistor step runs and the fault reran them
-(`doc/failures/ci-run-time.md`). ngspice keeps trtol at 1 in every deck with the cosimulated logic, because
-a looser one made the logic report time reversals. The first CI run of this configuration (b9425aa) lost
-the chain run and one step run to the kernel's memory limit, before the whole-macro decks saved only what
-they write (`doc/failures/ci-memory-whole-macro.md`).
+The CI run of fe7e80c took 28.6 minutes on 8 cores: 27.1 minutes for the spec check of `canal`, 1.3 minutes
+for its four faults, and 11 s for the tests, the builds and `charge_amp`. The CI run of 1a7a370, whose step
+bench reads each transistor step once for both its gain and error_pct, took 31.2 minutes and gave the same
+spec table to every printed digit. Ten whole-macro transistor runs set it: the step bench's three at each
+corner (about 12 CPU-minutes each) and the chain run, beside 33 calibration runs. The model bench runs no
+transistor step, so the low-pass fault, which reruns it at three corners, takes about a minute. Earlier CI
+runs took 59.0 (2637600) and 65.8 minutes (782d334), when the model bench made its own transistor step runs
+and the fault reran them (`doc/failures/ci-run-time.md`). ngspice keeps trtol at 1 in every deck with the
+cosimulated logic, because a looser one made the logic report time reversals. The first CI run of this
+configuration (b9425aa) lost the chain run and one step run to the kernel's memory limit, before the
+whole-macro decks saved only what they write (`doc/failures/ci-memory-whole-macro.md`).
