@@ -1,5 +1,7 @@
 BUILD := build
-PYTHON ?= python3
+# The measurement code's own packages, in a virtual environment of the checkout
+VENV := $(BUILD)/venv
+PYTHON ?= $(VENV)/bin/python3
 
 .PHONY: build rtl layout picture test typical signoff crossings datasheet clean
 
@@ -12,35 +14,53 @@ $(BUILD)/rtl/control.vvp: rtl/control.sv Makefile
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $<
 
-# CHARGE AMPLIFIER LAYOUT
-# The drawn OTA is ota.spice without the wire loads that stand in for its layout elsewhere.
+# LAYOUT
+# A drawn block is checked against its schematic without the wire loads that stand in for its layout
+# elsewhere.
 PYTHON_EXE ?= python3
+DEVICES := layout/devices.py layout/ota.py
+WIRE_LOAD := sed '/^\* WIRE LOAD/,/^\.ends/{/^\.ends/!d}'
 
-layout: $(BUILD)/gds/charge_amp.gds $(BUILD)/gds/ota_drawn.spice
+layout: $(BUILD)/gds/charge_amp.gds $(BUILD)/gds/ota_drawn.spice \
+	$(BUILD)/gds/output_stage.gds $(BUILD)/gds/output_stage_drawn.spice
 
-$(BUILD)/gds/charge_amp.gds: layout/charge_amp.py Makefile
+$(BUILD)/gds/%.gds: layout/%.py $(DEVICES) Makefile
 	mkdir -p $(@D)
 	$(PYTHON_EXE) $< $@
 
-$(BUILD)/gds/ota_drawn.spice: cells/ota.spice Makefile
+$(BUILD)/gds/%_drawn.spice: cells/%.spice Makefile
 	mkdir -p $(@D)
-	sed '/^\* WIRE LOAD/,/^\.ends/{/^\.ends/!d}' $< > $@
+	$(WIRE_LOAD) $< > $@
 
-# PICTURE OF THE LAYOUT, committed with the note on the layout
-picture: $(BUILD)/gds/charge_amp.gds
-	$(PYTHON_EXE) layout/charge_amp_png.py $< doc/charge_amp-layout.png
+# PICTURES OF THE LAYOUT, committed with the note on the layout
+picture: $(BUILD)/gds/charge_amp.gds $(BUILD)/gds/output_stage.gds
+	$(PYTHON_EXE) layout/picture.py $(BUILD)/gds/charge_amp.gds doc/charge_amp-layout.png
+	$(PYTHON_EXE) layout/picture.py $(BUILD)/gds/output_stage.gds doc/output_stage-layout.png 1400 600
+
+# PYTHON PACKAGES
+# The benches call python3, so the environment's comes first on their path.
+WITH_VENV := PATH="$(abspath $(VENV))/bin:$$PATH"
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+$(VENV)/plots: requirements-doc.txt $(VENV)/installed
+	$(VENV)/bin/python3 -m pip install -q --disable-pip-version-check -r requirements-doc.txt
+	touch $@
 
 # TESTS OF THE MEASUREMENT CODE
-test:
+test: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
 # WHOLE MACRO AT TYPICAL
-typical: rtl layout
-	signoff sim signoff/canal.toml chain --corner tt
+typical: rtl layout $(VENV)/installed
+	$(WITH_VENV) signoff sim signoff/canal.toml chain --corner tt
 
 # SIGN-OFF
-signoff: rtl layout
-	signoff run signoff/canal.toml
+signoff: rtl layout $(VENV)/installed
+	$(WITH_VENV) signoff run signoff/canal.toml
 
 # CONTROL LOGIC THROUGH THE STOCK OPENROAD FLOW
 .PHONY: flow
@@ -49,17 +69,20 @@ flow:
 
 # BENCHES AT THE CROSSINGS, OUTSIDE CI
 BENCHES ?=
-crossings: rtl layout
-	$(PYTHON) -m meas.crossings $(BENCHES)
+crossings: rtl layout $(VENV)/installed
+	$(WITH_VENV) $(PYTHON) -m meas.crossings $(BENCHES)
 
 # DATASHEET, from the spec tables and run folders of one signoff run of both configurations
+# BEFORE may name the no-step run of an earlier step bench, for the ripple plot.
 RUN ?= a signoff run of this checkout
 SIGNOFF_RUNS ?= $(BUILD)/signoff
-datasheet:
-	$(PYTHON) -m meas.figures $(SIGNOFF_RUNS)/canal/spec
+BEFORE ?=
+datasheet: $(VENV)/plots
+	$(PYTHON) -m meas.figures $(SIGNOFF_RUNS)/canal/spec $(if $(BEFORE),--before $(BEFORE))
 	$(PYTHON) -m meas.datasheet doc/datasheet.in.md doc/datasheet.md --run "$(RUN)" \
 	  --table signoff/canal.toml:$(SIGNOFF_RUNS)/canal/spec/table.md \
-	  --table signoff/charge_amp.toml:$(SIGNOFF_RUNS)/charge_amp/spec/table.md
+	  --table signoff/charge_amp.toml:$(SIGNOFF_RUNS)/charge_amp/spec/table.md \
+	  --table signoff/output_stage.toml:$(SIGNOFF_RUNS)/output_stage/spec/table.md
 
 clean:
 	rm -rf $(BUILD)

@@ -11,7 +11,7 @@ vsup vdd 0 {vdd}
 * The low-pass is the gain stage's real load. The high-pass's C1 into its virtual ground
 * stands in as the low-pass's own load.
 xfront vdd 0 vref clk_s clk_lp clk_hp pd cal_en plate_p plate_n com ready
-+ gs_out vcm ib_lp ib_hp ib_os s1 s1b s2 s2b l1 l1b l2 l2b hc hcb hd hdb rl rlb rh rhb pdi pdib canal_front
++ gs_out vcm ib_lp ib_hp ib_os s1 s1b s2 s2b rf rfb l1 l1b l2 l2b hc hcb hd hdb rl rlb rh rhb pdi pdib canal_front
 xlp gs_out lp_out vcm ib_lp l1 l1b l2 l2b rl rlb pdi pdib vdd 0 lowpass
 clpload lp_out 0 3.5p
 * The high-pass bias copy feeds its diode through an ammeter, for the bias's settling.

@@ -19,14 +19,14 @@ xdh bh s2 cal vref vdd vss plate_driver wsw=0.42
 .ends cv_stage
 
 .subckt canal_front vdd vss vref clk_s clk_lp clk_hp pd cal_en plate_p plate_n com ready
-+ gs_out vcm ib_lp ib_hp ib_os s1 s1b s2 s2b l1 l1b l2 l2b hc hcb hd hdb rl rlb rh rhb pdi pdib
++ gs_out vcm ib_lp ib_hp ib_os s1 s1b s2 s2b rf rfb l1 l1b l2 l2b hc hcb hd hdb rl rlb rh rhb pdi pdib
 
 * BIAS
 xbias ib_ca ib_gs ib_lp ib_hp ib_os vcm pdi pdib vdd vss bias
 
 * CLOCKS, PHASES AND LOGIC INTERFACE
 xclk clk_s clk_lp clk_hp pd cal_en ready
-+ s1 s1b s2 s2b l1 l1b l2 l2b hc hcb hd hdb strb rl rlb rh rhb
++ s1 s1b s2 s2b rf rfb l1 l1b l2 l2b hc hcb hd hdb strb rl rlb rh rhb
 + exc cal t0 t1 t2 t3 t4 t5 pdi pdib
 + ctl_clk ctl_rst ctl_cal_en ctl_clk_hp cmp
 + d_ready d_exc d_cal d_rst_lp d_rst_hp d_cr d_t0 d_t1 d_t2 d_t3 d_t4 d_t5
@@ -44,10 +44,10 @@ xcmp gs_out vcm strb cmp pdi pdib vdd vss comparator
 
 .subckt canal vdd vss vref clk_s clk_lp clk_hp pd cal_en plate_p plate_n com iout ready
 xfront vdd vss vref clk_s clk_lp clk_hp pd cal_en plate_p plate_n com ready
-+ gs_out vcm ib_lp ib_hp ib_os s1 s1b s2 s2b l1 l1b l2 l2b hc hcb hd hdb rl rlb rh rhb pdi pdib canal_front
++ gs_out vcm ib_lp ib_hp ib_os s1 s1b s2 s2b rf rfb l1 l1b l2 l2b hc hcb hd hdb rl rlb rh rhb pdi pdib canal_front
 
 * FILTERS AND OUTPUT
 xlp gs_out lp_out vcm ib_lp l1 l1b l2 l2b rl rlb pdi pdib vdd vss lowpass
 xhp lp_out hp_out vcm ib_hp hc hcb hd hdb rh rhb pdi pdib vdd vss highpass
-xos hp_out iout vref vcm ib_os s1 s1b s2 s2b pdi pdib vdd vss output_stage
+xos hp_out iout vref vcm ib_os s1 s1b s2 s2b rf rfb pdi pdib vdd vss output_stage
 .ends canal

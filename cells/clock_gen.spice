@@ -1,5 +1,5 @@
 .subckt clock_gen clk_s clk_lp clk_hp pd cal_en ready
-+ s1 s1b s2 s2b l1 l1b l2 l2b hc hcb hd hdb strb rl rlb rh rhb
++ s1 s1b s2 s2b rf rfb l1 l1b l2 l2b hc hcb hd hdb strb rl rlb rh rhb
 + exc cal t0 t1 t2 t3 t4 t5 pdi pdib
 + ctl_clk ctl_rst ctl_cal_en ctl_clk_hp cmp
 + d_ready d_exc d_cal d_rst_lp d_rst_hp d_cr d_t0 d_t1 d_t2 d_t3 d_t4 d_t5
@@ -57,6 +57,19 @@ xs3 s1 vss vss vdd vdd s1b sky130_fd_sc_hd__inv_2
 xs4 cs csd vss vss vdd vdd s2p sky130_fd_sc_hd__nor2_1
 xs5 s2p vss vss vdd vdd s2b sky130_fd_sc_hd__inv_2
 xs6 s2b vss vss vdd vdd s2 sky130_fd_sc_hd__inv_2
+
+* OUTPUT REFRESH
+* rf closes the output mirror's refresh switch late in s1, once the hold has settled after
+* the damping capacitor's recharge, and opens it with s1. It is high in power-down, so the
+* pass gate's pull-up turns the mirror off through the switch.
+xrr cs crr vss sky130_fd_pr__res_high_po w=0.35 l=3000
+xcrd crr vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+xmrn crdn crr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmrp crdn crr vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=4 nf=1 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xrf1 crdn vss vss vdd vdd crd sky130_fd_sc_hd__inv_1
+xrf2 cs crd vss vss vdd vdd rfw sky130_fd_sc_hd__nand2_1
+xrf3 rfw pdn vss vss vdd vdd rf sky130_fd_sc_hd__nand2_2
+xrf4 rf vss vss vdd vdd rfb sky130_fd_sc_hd__inv_2
 
 * LOW-PASS CLOCK
 xcl1 clk_lp pdn vss vss vdd vdd cln sky130_fd_sc_hd__nand2_1
@@ -200,4 +213,8 @@ cw40 t3n vss 2f
 cw41 t4n vss 2f
 cw42 t5n vss 2f
 cw43 cmp vss 5f
+cw47 crr vss 2f
+cw48 crdn vss 2f
+cw49 crd vss 3f
+cw50 rfw vss 3f
 .ends clock_gen

@@ -7,7 +7,9 @@ files, and reported only faults that they could show. A second reading of the pl
 cases (rows 12 to 14). After the first landing the design was read again from its netlists, the CI
 run's waveforms and reruns of one calibration sample with other solver settings, and the revised plan was
 read by a fresh reviewer. Rows 15 to 22 come from that review. Rows 20 and 21 were found in the plan of the
-real-number model and the logic's reset test before they were built. Each row gives the failing case, how much
+real-number model and the logic's reset test before they were built. Rows 23 to 28 come from a reading of the
+model and logic landing (a CI run on a clean clone of cfdd7c3, its step and calibration waveforms, and a
+profiled rerun of a step deck), and rows 26 to 28 from a fresh reviewer's reading of the revised plan. Each row gives the failing case, how much
 it matters, what was changed, and the testbench or run that now covers it.
 
 .. list-table::
@@ -189,3 +191,54 @@ it matters, what was changed, and the testbench or run that now covers it.
        extracted core.
      - trim (extracted, tt over supply and temperature); calibration (extracted, 30 samples);
        signoff/charge_amp.toml (DRC, LVS, cv_gain)
+   * - 23
+     - Step bench, tt, no-step run of cfdd7c3: iout jumped to 6.7 uA for about 0.4 us at each s2 and to
+       3.7 uA at each s1, and dipped to -0.45 uA. The cycle's mean sat 14 nA above the held value that
+       every bench read (1046.6 nA). No row saw it.
+     - a stimulator that samples its reference during an update stimulates at several times its
+       intended amplitude
+     - The output mirror's gate is held on its own capacitor across both edges (rows 26 and 27). iout is
+       read at the end of s2, where the stimulator sees the held value, and the project row iout_ripple
+       bounds every time point of a cycle against it.
+     - step (iout_ripple, the no-step run's last ten cycles, every corner; rest_cycle_mean_ua printed
+       beside rest_ua)
+   * - 24
+     - CI of cfdd7c3 took about 70 minutes on 8 cores. The model bench repeated six of the step bench's
+       whole-macro runs, and the low-pass fault on lp_corner reran them in two waves.
+     - CI above the 40-minute bar
+     - The locked limits read model_agreement from the step bench (step.error_pct), which runs the model's
+       step beside its transistor runs. The model bench keeps the real-clock response and runs no
+       transistor step.
+     - CI time written in the README
+   * - 25
+     - Calibration, ss_cold sample 4 of cfdd7c3: the gain-stage offset rang by 3.5 uV peak to peak over
+       the last 20 us of s2, and the bias copy read once a cycle landed on switching transients of about
+       3 nA and set wakeup_ms (1.88 to 1.93 ms).
+     - calibration readings open, wakeup pessimistic by up to 0.15 ms
+     - Every held quantity of the calibration bench is a window mean: the gain-stage offset and ca over
+       the last 20 us of their phase, the bias copy over each whole sensor cycle (meas/calibration.py).
+     - calibration (every corner, 10 samples each)
+   * - 26
+     - A mirror gate held only in s2 still follows p through s1. At s1 the damping capacitor joins node N
+       holding about -225 fC where N at rest needs +150 fC, so the pass device delivers 375 fC each cycle,
+       which the x4 mirror copies as 15 nA of mean.
+     - ripple budget missed by more than 100 times
+     - g is held on 1 pF across both edges and refreshed through a transmission gate with dummies and
+       200 kOhm while rf is high, from 4 to 5 us into s1 until s1 ends (clock_gen, an RC delay of its
+       own). The mirror's cascode has its own gate line, because vbc carried the s1 edge into iout
+       (doc/failures/output_stage-held-gate.md).
+     - step (iout_ripple, every corner); stability (the s1 cases with the refresh closed)
+   * - 27
+     - In power-down clock_gen holds s1 low and s2 high. A refresh switch open in s2 would leave g floating
+       at its rest while the pull-up takes p to vdd, and iout would stay near 1 uA for milliseconds.
+     - powerdown_current_cold missed about five times
+     - rf is forced high while pd is high (clock_gen), so the pass gate's pull-up turns the mirror off
+       through the refresh switch. g has no pull-up of its own.
+     - powerdown, powerdown_current_cold
+   * - 28
+     - A fault in a drawn block patched in its schematic alone either breaks LVS or leaves the extraction,
+       and so the figure, unmoved.
+     - a fault caught by a broken run, or missed
+     - The Miller fault patches layout/output_stage.py and cells/output_stage.spice alike, with
+       build = "make layout", and every bench that holds the output stage simulates its extraction.
+     - the fault check (phase_margin)

@@ -2,8 +2,10 @@
 
 The gain stage's output against the comparator's reference (vcm) is read at the end of s2, where
 the comparator decides, and the charge amplifier's output at the end of s1, where its transfer is
-complete. The sensitivities are measured in the same run from a known step of the sensor
-capacitance made at the end, with excitation running.
+complete. Both are held values that ring from one solver step to the next, so each is read as its
+mean over a window that ends there. The bias copy moves with the switching within every cycle and is
+read as its mean over whole sensor cycles. The sensitivities are measured in the same run from a
+known step of the sensor capacitance made at the end, with excitation running.
 """
 
 import argparse
@@ -12,10 +14,15 @@ import sys
 import numpy as np
 
 from . import MeasureError
-from .sampling import at, first_rise
+from .sampling import first_rise, held
 from .spicedata import read_wrdata
 
 FULL_SCALE_FF = 400.0  # sensor range on each side
+
+# The window starts 29 us into a 50 us phase. ca's transfer settles within about 20 us and the gain
+# stage's update sooner, and 20 us spans 20 solver steps at the bench's 1 us maximum step, so the
+# step-to-step ringing of a held output averages out.
+HELD_WINDOW_S = 20e-6
 
 
 def settled_from(moments, values, final, band):
@@ -28,54 +35,69 @@ def settled_from(moments, values, final, band):
     return float(moments[outside[-1] + 1])
 
 
+def end_of_s1(first_edge, period, cycle):
+    return first_edge + cycle * period + 0.49 * period
+
+
+def end_of_s2(first_edge, period, cycle):
+    return first_edge + (cycle + 1) * period - 0.01 * period
+
+
 def figures(time, offset, ca, bias, ready, vdd, pd_fall, first_edge, period, step_at, step_ff,
-            half_lsb_ff=3.5, first_trial=4):
+            half_lsb_ff=3.5, first_trial=4, window=HELD_WINDOW_S):
     """{name: value} of residual_ff, untrimmed_ff, wakeup_ms and the sensitivities.
 
     offset is v(gs_out) - v(vcm), ca is v(ca_out) - v(vcm) and bias a copy of a bias current.
-    first_edge is the first clk_s rising edge after pd falls. The untrimmed offset is read at the
-    end of the s2 before the SAR's first trial (edge first_trial, counted from 1), with the trim at
-    its zero code. Wake-up ends when the bias current, the C-to-V output and the gain stage's output
-    have all settled within half an LSB of their values before the step, the bias current within
-    the same share of the sensor's full scale.
+    first_edge is the first clk_s rising edge after pd falls, and cycles count from it. offset and
+    ca are each the mean over `window` before the end of s2 and of s1. bias is the mean over each
+    whole cycle, dated at the cycle's end, so it cannot settle before the end of the first cycle.
+    The untrimmed offset is read at the end of the s2 before the SAR's first trial (edge
+    first_trial, counted from 1), with the trim at its zero code. Wake-up ends when the bias
+    current, the C-to-V output and the gain stage's output have all settled within half an LSB of
+    their values before the step, the bias current within the same share of the sensor's full scale.
     """
     if step_ff == 0:
         raise MeasureError("the known step of capacitance is zero")
     if not pd_fall < first_edge <= pd_fall + period:
         raise MeasureError("first_edge must be the first clk_s rising edge after pd falls")
+    if not 0 < window < 0.45 * period:
+        raise MeasureError(f"a window of {window:.6g} s does not fit inside one phase")
     ready_at = first_rise(time, ready, vdd / 2, after=pd_fall)
     if ready_at >= step_at:
         raise MeasureError("ready rose after the capacitance step")
 
-    # one sample a cycle, s1 ends half a period after the edge, s2 just before the next edge
-    cycles = np.arange(0, int((step_at - first_edge) // period))
-    end_of_s1 = first_edge + cycles * period + 0.49 * period
-    end_of_s2 = first_edge + (cycles + 1) * period - 0.01 * period
-    after = int((step_at - first_edge) // period) + 3
+    # every whole cycle before the step, and one a few cycles after it
+    cycles = np.arange(int((step_at - first_edge) // period))
+    after = cycles.size + 3
+    s1_ends = end_of_s1(first_edge, period, cycles)
+    s2_ends = end_of_s2(first_edge, period, cycles)
+    cycle_ends = first_edge + (cycles + 1) * period
 
-    gs = np.array([at(time, offset, moment) for moment in end_of_s2])
-    gs_after = at(time, offset, first_edge + (after + 1) * period - 0.01 * period)
-    sensitivity = (gs_after - gs[-1]) / step_ff
+    def read(value, moment):
+        return held(time, value, moment, window)
+
+    # held outputs and their sensitivities
+    gs = np.array([read(offset, moment) for moment in s2_ends])
+    sensitivity = (read(offset, end_of_s2(first_edge, period, after)) - gs[-1]) / step_ff
     if sensitivity == 0:
         raise MeasureError("the capacitance step moved nothing")
-    ca_values = np.array([at(time, ca, moment) for moment in end_of_s1])
-    ca_sensitivity = (at(time, ca, first_edge + after * period + 0.49 * period) - ca_values[-1]) / step_ff
+    ca_values = np.array([read(ca, moment) for moment in s1_ends])
+    ca_sensitivity = (read(ca, end_of_s1(first_edge, period, after)) - ca_values[-1]) / step_ff
     if ca_sensitivity == 0:
         raise MeasureError("the capacitance step did not reach the charge amplifier's output")
 
     # wake-up, on the nodes
-    inside = (np.asarray(time) >= pd_fall) & (np.asarray(time) <= end_of_s2[-1])
-    bias_final = at(time, bias, end_of_s2[-1])
-    if bias_final == 0:
+    bias_means = np.array([held(time, bias, moment, period) for moment in cycle_ends])
+    if bias_means[-1] == 0:
         raise MeasureError("the bias current is zero")
     settled = [
-        settled_from(np.asarray(time)[inside], np.asarray(bias)[inside], bias_final, abs(bias_final) * half_lsb_ff / FULL_SCALE_FF),
-        settled_from(end_of_s1, ca_values, ca_values[-1], abs(ca_sensitivity) * half_lsb_ff),
-        settled_from(end_of_s2, gs, gs[-1], abs(sensitivity) * half_lsb_ff),
+        settled_from(cycle_ends, bias_means, bias_means[-1], abs(bias_means[-1]) * half_lsb_ff / FULL_SCALE_FF),
+        settled_from(s1_ends, ca_values, ca_values[-1], abs(ca_sensitivity) * half_lsb_ff),
+        settled_from(s2_ends, gs, gs[-1], abs(sensitivity) * half_lsb_ff),
     ]
 
     residual = gs[-1] / sensitivity
-    untrimmed = at(time, offset, first_edge + (first_trial - 1) * period - 0.01 * period) / sensitivity
+    untrimmed = read(offset, end_of_s2(first_edge, period, first_trial - 2)) / sensitivity
     return {"residual_ff": abs(residual), "residual_signed_ff": residual, "untrimmed_ff": untrimmed,
             "wakeup_ms": (max(settled) - pd_fall) * 1e3, "ready_ms": (ready_at - pd_fall) * 1e3,
             "bias_settled_ms": (settled[0] - pd_fall) * 1e3, "ca_settled_ms": (settled[1] - pd_fall) * 1e3,

@@ -1,7 +1,9 @@
-"""Output current figures of the whole macro: incremental gain, rest current, supply current, wake-up glitch.
+"""Output current figures of the whole macro: incremental gain, rest current, supply current, wake-up glitch
+and ripple.
 
-iout changes when the hold updates in s2, so it is read at the end of s1 of a cycle, as the mean
-over the last 20 us before clk_s falls. Cycles count from the clk_s rising edge at first_edge.
+The output mirror takes the hold late in s1 and keeps it through s2, so iout is read at the end of s2 of a
+cycle, as the mean over the 20 us before 1 us ahead of the next clk_s rising edge. Cycles count from the
+clk_s rising edge at first_edge.
 """
 
 import argparse
@@ -15,18 +17,19 @@ from .spicedata import read_wrdata
 
 
 HELD_WINDOW_S = 20e-6
+HOLD_END = 0.99  # share of the cycle after its clk_s rising edge
 
 
-def end_of_s1(first_edge, period, moment):
-    """The end of s1 in the last cycle that starts at or before moment."""
+def end_of_hold(first_edge, period, moment):
+    """The end of s2 in the last cycle that starts at or before moment."""
     cycles = np.floor((moment - first_edge) / period + 1e-9)
-    return first_edge + cycles * period + 0.49 * period
+    return first_edge + cycles * period + HOLD_END * period
 
 
 def incremental_gain(time, iout, first_edge, period, step_at, step_ff, cycles=100, window=HELD_WINDOW_S):
     """nA per fF from the cycle before the step to `cycles` sensor cycles after it.
 
-    With no window, iout is read at the end of s1 itself, as for the model, which writes one point a cycle.
+    With no window, iout is read at the end of s2 itself, as for the model, which writes one point a cycle.
     """
     if step_ff == 0:
         raise MeasureError("the step of capacitance is zero")
@@ -34,21 +37,48 @@ def incremental_gain(time, iout, first_edge, period, step_at, step_ff, cycles=10
     def read(moment):
         return at(time, iout, moment) if window is None else held(time, iout, moment, window)
 
-    before = read(end_of_s1(first_edge, period, step_at - period))
-    after = read(end_of_s1(first_edge, period, step_at + cycles * period))
+    before = read(end_of_hold(first_edge, period, step_at - period))
+    after = read(end_of_hold(first_edge, period, step_at + cycles * period))
     return (after - before) * 1e9 / step_ff, before
 
 
 def wake_glitch(time, iout, first_edge, period, ready_at, until):
     """Largest departure of iout, read once a cycle, from its value when ready rises, up to until."""
-    reference_at = end_of_s1(first_edge, period, ready_at)
+    reference_at = end_of_hold(first_edge, period, ready_at)
     if reference_at < ready_at:
-        raise MeasureError("ready rose after the end of s1")
+        raise MeasureError("ready rose after the end of s2")
     moments = np.arange(reference_at, until - period, period)
     if moments.size < 2:
         raise MeasureError("no whole cycle between ready and the end of the window")
     reference = held(time, iout, reference_at, HELD_WINDOW_S)
     return max(abs(held(time, iout, moment, HELD_WINDOW_S) - reference) for moment in moments)
+
+
+def cycle_mean(time, iout, first_edge, period, moment):
+    """The mean of iout over the whole sensor cycle that holds moment."""
+    start = first_edge + np.floor((moment - first_edge) / period + 1e-9) * period
+    return average(time, iout, start, start + period)
+
+
+def ripple(time, iout, first_edge, period, cycles):
+    """Largest departure of iout from its held value over the last `cycles` whole sensor cycles of the run.
+
+    Each cycle runs from a clk_s rising edge to the next, and its held value is the reading at its end
+    of s2. Every time point inside the cycle counts.
+    """
+    time = np.asarray(time, dtype=float)
+    iout = np.asarray(iout, dtype=float)
+    last = np.floor((time[-1] - first_edge) / period + 1e-9) - 1
+    starts = first_edge + np.arange(last - cycles + 1, last + 1) * period
+    if cycles < 1 or starts[0] < max(first_edge, time[0]):
+        raise MeasureError(f"the run holds fewer than {cycles} whole sensor cycles")
+    worst = 0.0
+    for start in starts:
+        value = held(time, iout, start + HOLD_END * period, HELD_WINDOW_S)
+        inside = (time >= start) & (time <= start + period)
+        points = np.concatenate([[at(time, iout, start)], iout[inside], [at(time, iout, start + period)]])
+        worst = max(worst, float(np.max(np.abs(points - value))))
+    return worst
 
 
 def main(argv=None):

@@ -24,7 +24,14 @@ def load_config(path):
         included = load_config(Path(name))
         specs += included["spec"]
         benches += included["bench"]
-    return {"spec": specs, "bench": benches, "library": config.get("library", {})}
+    library = config.get("library", {})
+    cells = library.get("cells", [])
+    drawn = {cell["name"] for cell in config.get("cell", []) if "layout" in cell}
+    if "layout" in library:
+        drawn |= set(cells)
+    for name in [includes] if isinstance(includes, str) else includes:
+        drawn |= load_config(Path(name))["drawn"]
+    return {"spec": specs, "bench": benches, "library": library, "cells": list(cells), "drawn": drawn}
 
 
 def cells_of(line):
@@ -53,31 +60,39 @@ def read_table(path):
     return rows
 
 
-def deck_holds_core(deck):
-    text = Path(deck).read_text()
-    return "canal.spice" in text or "charge_amp" in text
+def held_cells(bench, cells):
+    """The library cells that a bench simulates: its deck's, or the cells its command lists."""
+    if "deck" in bench:
+        text = Path(bench["deck"]).read_text()
+        if "canal.spice" in text:
+            return set(cells)
+        return {cell for cell in cells if re.search(rf"\b{cell}\b", text)}
+    listed = bench.get("cell", [])
+    return set([listed] if isinstance(listed, str) else listed)
 
 
-def source_of(spec, benches):
+def transistors(held, drawn):
+    extracted = sorted(held & drawn)
+    if not extracted:
+        return "schematic"
+    words = f"extracted {' and '.join(extracted)}"
+    return f"{words}, other blocks schematic" if held - drawn - {"ota"} else words
+
+
+def source_of(spec, benches, cells, drawn):
     """Where a row's figure comes from: the model, the RTL, the routed logic, or transistors."""
     bench_name = spec["figure"].split(".")[0]
-    if spec["figure"] == "step.error_pct":
-        return "model against transistors (extracted core, other blocks schematic)"
-    if bench_name == "model":
-        return "model, with parameters from block simulations (extracted core, other blocks schematic)"
-    if bench_name == "logic":
-        return "RTL in Icarus Verilog"
-    if bench_name == "flow":
-        return "routed logic (OpenROAD, sky130hd)"
+    if bench_name in ("logic", "flow"):
+        return "RTL in Icarus Verilog" if bench_name == "logic" else "routed logic (OpenROAD, sky130hd)"
     bench = benches.get(bench_name)
     if bench is None:
         raise MeasureError(f"row {spec['name']}: no bench {bench_name}")
-    if "deck" in bench:
-        extracted = deck_holds_core(bench["deck"])
-    else:
-        cells = bench.get("cell", [])
-        extracted = "charge_amp" in ([cells] if isinstance(cells, str) else cells)
-    return "transistors, extracted core, other blocks schematic" if extracted else "transistors, schematic"
+    held = transistors(held_cells(bench, cells), drawn)
+    if spec["figure"] == "step.error_pct":
+        return f"model against transistors ({held})"
+    if bench_name == "model":
+        return f"model, with parameters from block simulations ({held})"
+    return f"transistors, {held}"
 
 
 def table_rows(rows, config):
@@ -96,7 +111,7 @@ def table_rows(rows, config):
         figure = f"{row['Worst']} {row['Unit']}".strip()
         spread = f"{row['Least']} to {row['Greatest']}" if row["Least"] != row["Greatest"] else row["Least"]
         cells = [spec["name"], row["Row"], row["Limit"] or "printed", figure, row["Where"], spread, row["Status"],
-                 source_of(spec, benches)]
+                 source_of(spec, benches, config["cells"], config["drawn"])]
         lines.append("| " + " | ".join(cell.replace("|", "\\|") for cell in cells) + " |")
     return lines
 

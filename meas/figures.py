@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import MeasureError
-from .chain import HELD_WINDOW_S
+from .chain import HELD_WINDOW_S, HOLD_END
 from .sampling import held
 from .spicedata import read_wrdata
 
@@ -49,7 +49,7 @@ def step(spec, output, corner="tt"):
     model = read_wrdata(need(folder / "model" / "step.txt"), ["iout"])
     model_base = read_wrdata(need(folder / "model" / "no_step.txt"), ["iout"])
     figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
-    # Both are read at the end of s1 of every cycle, as the step measurement reads them, which
+    # Both are read at the end of s2 of every cycle, as the step measurement reads them, which
     # leaves out the transistors' switching edges and their solver ringing.
     moments = model["x"]
     axes.plot(moments * 1e3, (model["iout"] - model_base["iout"]) * 1e9, "o", markersize=2, label="model")
@@ -64,6 +64,34 @@ def step(spec, output, corner="tt"):
     axes.set_title(f"Step of -200 fF at 4.02 ms, scaled clocks, {corner}")
     axes.grid(True, alpha=0.3)
     axes.legend()
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+def one_cycle(path, first_edge=50e-6, period=100e-6):
+    """Time into the last whole sensor cycle of a run, and iout less its held value there."""
+    run = read_wrdata(need(path), ["iout"])
+    time, iout = run["x"], run["iout"]
+    start = first_edge + (np.floor((time[-1] - first_edge) / period) - 1) * period
+    inside = (time >= start) & (time <= start + period)
+    value = held(time, iout, start + HOLD_END * period, HELD_WINDOW_S)
+    return (time[inside] - start) * 1e6, (iout[inside] - value) * 1e9
+
+
+def ripple(spec, output, before=None, corner="tt"):
+    """iout over one sensor cycle at rest, from the step bench's no-step run, and from an earlier one."""
+    plt = pyplot()
+    runs = [("this run", spec / "step" / corner / "v3" / "step.txt")]
+    if before is not None:
+        runs.insert(0, ("before", Path(before)))
+    figure, panels = plt.subplots(1, len(runs), figsize=(3.2 * len(runs), 3.2), dpi=100, squeeze=False)
+    for axes, (label, path) in zip(panels[0], runs):
+        moments, departure = one_cycle(path)
+        axes.plot(moments, departure, linewidth=0.8)
+        axes.set_xlabel("time after clk_s rises (us)")
+        axes.set_title(f"{label}, {corner}", fontsize=9)
+        axes.grid(True, alpha=0.3)
+    panels[0][0].set_ylabel("iout less its held value (nA)")
     figure.tight_layout()
     figure.savefig(output)
 
@@ -89,11 +117,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="datasheet plots from one signoff run")
     parser.add_argument("spec", help="the run's spec folder, build/signoff/canal/spec")
     parser.add_argument("--folder", default="doc")
+    parser.add_argument("--before", help="the no-step run (step.txt) of an earlier step bench, for the ripple plot")
     options = parser.parse_args(argv)
     spec, folder = Path(options.spec), Path(options.folder)
     response(spec, folder / "model-response.png")
     step(spec, folder / "model-step.png")
     trim(spec, folder / "trim.png")
+    ripple(spec, folder / "iout-ripple.png", options.before)
 
 
 if __name__ == "__main__":

@@ -115,8 +115,30 @@ def ota_sizes(netlist, cell):
     return {size: sizes[size] for size in OTA_SIZES}
 
 
+def resistor_chain(body):
+    """Line numbers of the res_high_po segments in series from n to vss, n's end first."""
+    segments = {}
+    for number, line in enumerate(body):
+        words = line.lower().split()
+        if any(word.startswith("sky130_fd_pr__res_high_po") for word in words) and words[1] != words[2]:
+            segments[number] = (words[1], words[2])
+    chain, net = [], "n"
+    while net != "vss":
+        touching = [number for number, ends in segments.items() if net in ends and number not in chain]
+        if len(touching) != 1:
+            raise MeasureError(f"output_stage has {len(touching)} res_high_po on {net} where the resistor from n to "
+                               "vss should go on, expected one")
+        chain.append(touching[0])
+        near, far = segments[touching[0]]
+        net = far if near == net else near
+    return chain
+
+
 def probed_output_stage(netlist):
-    """output_stage as output_stage_probe, with a 0 V source vr in series with its resistor to vss."""
+    """output_stage as output_stage_probe, with a 0 V source vr in series with its resistor to vss.
+
+    The resistor may be drawn as segments in series, so vr goes at n's end of the chain.
+    """
     lines = logical_lines(netlist)
     start = next((n for n, line in enumerate(lines) if re.match(r"(?i)\.subckt\s+output_stage\s", line)), None)
     if start is None:
@@ -127,15 +149,11 @@ def probed_output_stage(netlist):
     body = lines[start + 1:end]
     if any(re.search(r"(?i)(^|\s)(n_r|vr)(\s|$)", line) for line in body):
         raise MeasureError("output_stage already has a net n_r or an element vr")
-    resistors = [n for n, line in enumerate(body)
-                 if "sky130_fd_pr__res_high_po" in line.lower() and "n" in line.lower().split()[1:3]
-                 and "vss" in line.lower().split()[1:3]]
-    if len(resistors) != 1:
-        raise MeasureError(f"output_stage has {len(resistors)} res_high_po between n and vss, expected one")
-    words = body[resistors[0]].split()
+    first = resistor_chain(body)[0]
+    words = body[first].split()
     terminal = 1 if words[1].lower() == "n" else 2
     words[terminal] = "n_r"
-    body[resistors[0]] = " ".join(words)
+    body[first] = " ".join(words)
     header = lines[start].split()
     header[1] = "output_stage_probe"
     return [" ".join(header), *body, "vr n n_r 0", ".ends output_stage_probe"]

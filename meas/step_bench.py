@@ -4,7 +4,8 @@ The transistors run benches/step.sp three times side by side (meas.variants): -2
 step, whose change over the same window is taken off each step's. The model's parameters come from
 block simulations through the same netlist at the same corner (meas.model_params), and the model takes
 the -200 fF step and the no-step run at the scaled clocks. error_pct compares the incremental output
-current of the model and the transistors 100 sensor cycles after the -200 fF step.
+current of the model and the transistors 100 sensor cycles after the -200 fF step. The no-step run also
+gives the ripple of iout at rest, over its last ten sensor cycles.
 """
 
 import argparse
@@ -16,7 +17,7 @@ from pathlib import Path
 import numpy as np
 
 from . import MeasureError
-from .chain import HELD_WINDOW_S, incremental_gain
+from .chain import HELD_WINDOW_S, cycle_mean, end_of_hold, incremental_gain, ripple
 from .model_bench import compile_bench, corner_parameters, run_vvp
 from .spicedata import read_wrdata
 
@@ -30,6 +31,7 @@ TRANSISTOR_STEPS = [("v1", -200.0), ("v2", 400.0)]
 BASELINE = "v3"
 SIDE_BY_SIDE = len(TRANSISTOR_STEPS) + 1  # transistor runs at once, for meas.crossings
 MODEL_STEP_FF = -200.0
+RIPPLE_CYCLES = 10
 
 
 def model_step(folder, overrides, step_ff):
@@ -51,6 +53,18 @@ def step_gain(step_file, baseline_file, step_ff, window=HELD_WINDOW_S):
     drift, _ = incremental_gain(baseline["x"], baseline["iout"], FIRST_EDGE_S, PERIOD_S, STEP_AT_S, step_ff,
                                 window=window)
     return gain - drift, drift, rest
+
+
+def rest_cycle_mean(step_file):
+    """The mean of iout over the whole cycle in which step_gain reads the rest current."""
+    step = read_wrdata(step_file, ["iout"])
+    moment = end_of_hold(FIRST_EDGE_S, PERIOD_S, STEP_AT_S - PERIOD_S)
+    return cycle_mean(step["x"], step["iout"], FIRST_EDGE_S, PERIOD_S, moment)
+
+
+def rest_ripple(baseline_file, cycles=RIPPLE_CYCLES):
+    baseline = read_wrdata(baseline_file, ["iout"])
+    return ripple(baseline["x"], baseline["iout"], FIRST_EDGE_S, PERIOD_S, cycles)
 
 
 def error_pct(model, transistors):
@@ -102,6 +116,8 @@ def main(argv=None):
         print(f"drift_na_per_ff = {drift:.4g}")
         print(f"gain_na_per_ff = {gains[step_ff]:.4g}")
         print(f"rest_ua = {rest * 1e6:.4g}")
+        print(f"rest_cycle_mean_ua = {rest_cycle_mean(root / variant / 'step.txt') * 1e6:.4g}")
+    print(f"iout_ripple_na = {rest_ripple(root / BASELINE / 'step.txt') * 1e9:.4g}")
     if model_error is not None:
         raise MeasureError(f"the model's step failed: {model_error}")
     print(f"model_step_na_per_ff = {model:.4g}")

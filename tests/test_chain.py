@@ -2,17 +2,17 @@ import numpy as np
 import pytest
 
 from meas import MeasureError
-from meas.chain import average, incremental_gain, main, wake_glitch
+from meas.chain import average, cycle_mean, incremental_gain, main, ripple, wake_glitch
 
 PERIOD, FIRST_EDGE = 100e-6, 50e-6
 TIME = np.arange(0, 15e-3, 0.5e-6)
 
 
 def staircase(rest, gain_na_per_ff, step_at, step_ff, droop_per_cycle=0.0):
-    # iout changes at each fall of clk_s (the hold's update)
-    falls = np.floor((TIME - FIRST_EDGE - PERIOD / 2) / PERIOD)
-    step_cycle = np.floor((step_at - FIRST_EDGE - PERIOD / 2) / PERIOD) + 1
-    since = falls - step_cycle
+    # the hold updates at each fall of clk_s, and iout takes it 5 us after the next rise
+    refreshes = np.floor((TIME - FIRST_EDGE - 5e-6) / PERIOD)
+    step_cycle = np.floor((step_at - FIRST_EDGE - PERIOD / 2) / PERIOD) + 2
+    since = refreshes - step_cycle
     response = np.where(since >= 0, gain_na_per_ff * 1e-9 * step_ff * (1 - droop_per_cycle) ** since, 0)
     return rest + response
 
@@ -85,3 +85,29 @@ def test_baseline_drift_is_taken_off(tmp_path, capsys):
     with pytest.raises(MeasureError):
         main([str(path), "--vectors", "iout", "--vdd", "1.8", "--first-edge", str(FIRST_EDGE), "--step", "3.02e-3:400",
               "--baseline", str(tmp_path / "missing.txt")])
+
+
+def test_ripple_known_and_both_signs():
+    # a 12 nA spike in one cycle and a 20 nA dip in another, in either order
+    phase = (TIME - FIRST_EDGE) % PERIOD
+    for first, second in ((12e-9, -20e-9), (-20e-9, 12e-9)):
+        iout = 1e-6 + np.where((TIME > 14.35e-3) & (TIME < 14.351e-3), first, 0)
+        iout = iout + np.where((TIME > 14.65e-3) & (TIME < 14.6515e-3), second, 0)
+        assert ripple(TIME, iout, FIRST_EDGE, PERIOD, 10) == pytest.approx(20e-9, rel=1e-6)
+    # a rise of 10 nA over each cycle: held at 8.9 nA above the cycle's start
+    sawtooth = 1e-6 + 10e-9 * phase / PERIOD
+    assert ripple(TIME, sawtooth, FIRST_EDGE, PERIOD, 10) == pytest.approx(8.9e-9, rel=1e-2)
+    # a dip before the last ten cycles is not counted
+    early = 1e-6 + np.where((TIME > 12.0e-3) & (TIME < 12.01e-3), -50e-9, 0)
+    assert ripple(TIME, early, FIRST_EDGE, PERIOD, 10) == pytest.approx(0, abs=1e-15)
+    with pytest.raises(MeasureError):
+        ripple(TIME[:400], sawtooth[:400], FIRST_EDGE, PERIOD, 10)
+
+
+def test_cycle_mean_known():
+    # 3 uA over the first 20 us of each cycle, 1 uA after
+    phase = (TIME - FIRST_EDGE) % PERIOD
+    iout = np.where(phase < 20e-6, 3e-6, 1e-6)
+    assert cycle_mean(TIME, iout, FIRST_EDGE, PERIOD, 3.949e-3) == pytest.approx(1.4e-6, rel=1e-3)
+    with pytest.raises(MeasureError):
+        cycle_mean(TIME, iout, FIRST_EDGE, PERIOD, 14.99e-3)

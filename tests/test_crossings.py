@@ -123,4 +123,5 @@ def test_report_names_the_drawn_cell(tmp_path):
     logs(tmp_path, "startup", CASES / "startup.log", "ss_cold_hv", {})
     doc = tmp_path / "crossings.md"
     main(["startup", "--no-run", "--out", str(tmp_path), "--doc", str(doc)])
-    assert "except the drawn charge_amp, which is simulated from its extracted layout" in doc.read_text()
+    assert ("except the drawn charge_amp and output_stage, which are simulated from their extracted layouts"
+            in doc.read_text())

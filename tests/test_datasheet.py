@@ -13,7 +13,7 @@ def test_rows_with_their_source():
     trim, highpass, reset, reach = lines[2:]
     assert reach.startswith("| trim_range |") and "\\|trim\\|" in reach
     assert trim.startswith("| trim_lsb |") and "7.42 fF" in trim and "7.1 to 7.42" in trim
-    assert "transistors, extracted core" in trim
+    assert "transistors, extracted charge_amp" in trim
     assert highpass.startswith("| hp_corner |") and "model, with parameters" in highpass
     assert reset.startswith("| logic_reset |") and "RTL in Icarus" in reset and "| 0 |" in reset
 
@@ -61,8 +61,29 @@ def test_template_without_marker(tmp_path):
 
 
 def test_model_agreement_is_model_against_transistors():
-    benches = {"step": {"name": "step", "command": "python3 -m meas.step_bench", "cell": ["charge_amp", "ota"]}}
-    agreement = datasheet.source_of({"name": "model_agreement", "figure": "step.error_pct"}, benches)
-    gain = datasheet.source_of({"name": "gain_untrimmed", "figure": "step.gain_na_per_ff"}, benches)
-    assert agreement.startswith("model against transistors")
-    assert gain.startswith("transistors, extracted core")
+    benches = {"step": {"name": "step", "command": "python3 -m meas.step_bench", "cell": ["charge_amp", "ota", "lowpass"]}}
+    cells, drawn = ["charge_amp", "ota", "lowpass"], {"charge_amp"}
+    agreement = datasheet.source_of({"name": "model_agreement", "figure": "step.error_pct"}, benches, cells, drawn)
+    gain = datasheet.source_of({"name": "gain_untrimmed", "figure": "step.gain_na_per_ff"}, benches, cells, drawn)
+    assert agreement == "model against transistors (extracted charge_amp, other blocks schematic)"
+    assert gain == "transistors, extracted charge_amp, other blocks schematic"
+
+
+def test_source_names_every_drawn_block():
+    benches = {"step": {"name": "step", "command": "x", "cell": ["charge_amp", "ota", "output_stage", "lowpass"]},
+               "mirror": {"name": "mirror", "command": "y", "cell": "output_stage"},
+               "comparator": {"name": "comparator", "command": "z", "cell": ["comparator", "ota"]}}
+    cells, drawn = ["charge_amp", "ota", "output_stage", "lowpass", "comparator"], {"charge_amp", "output_stage"}
+    step = datasheet.source_of({"name": "a", "figure": "step.gain"}, benches, cells, drawn)
+    assert step == "transistors, extracted charge_amp and output_stage, other blocks schematic"
+    assert datasheet.source_of({"name": "b", "figure": "mirror.ratio"}, benches, cells, drawn) == \
+        "transistors, extracted output_stage"
+    assert datasheet.source_of({"name": "c", "figure": "comparator.errors"}, benches, cells, drawn) == \
+        "transistors, schematic"
+    with pytest.raises(MeasureError):
+        datasheet.source_of({"name": "d", "figure": "none.x"}, benches, cells, drawn)
+
+
+def test_drawn_cells_of_both_kinds_of_configuration():
+    assert datasheet.load_config("signoff/canal.toml")["drawn"] == {"charge_amp", "output_stage"}
+    assert datasheet.load_config("signoff/output_stage.toml")["drawn"] == {"output_stage"}

@@ -54,6 +54,8 @@ def test_highpass_inverts_and_bleeds(answers):
 
 def test_hold_and_v_to_i(answers):
     assert answers["os_n"] == pytest.approx(0.35, rel=1e-9)
+    # the mirror keeps its old gate across the update and takes the new one in the next s1
+    assert answers["os_iout_before"] == pytest.approx(1.2e-6, rel=1e-9)
     assert answers["os_iout"] == pytest.approx(1.2e-6 + 4 * 1e-6 * 0.05, rel=1e-9)
 
 

@@ -114,8 +114,23 @@ def test_probe_in_series_with_the_resistor():
     assert "xr vss n_r vss sky130_fd_pr__res_high_po w=0.35 l=1191" in flipped
 
 
+def test_probe_at_the_top_of_a_chain():
+    # three segments, the middle one written backwards, as an extraction may name them
+    chain = ("xr1 n net_7 vss sky130_fd_pr__res_high_po_0p35 l=400\n"
+             "xr2 net_9 net_7 vss sky130_fd_pr__res_high_po_0p35 l=400\n"
+             "xr3 net_9 vss vss sky130_fd_pr__res_high_po_0p35 l=391\n"
+             "xrd vss vss vss sky130_fd_pr__res_high_po_0p35 l=400")
+    lines = probed_output_stage(NETLIST.replace("xr n vss vss sky130_fd_pr__res_high_po w=0.35 l=1191  $ 1.19 MOhm", chain))
+    assert "xr1 n_r net_7 vss sky130_fd_pr__res_high_po_0p35 l=400" in lines
+    assert "xr3 net_9 vss vss sky130_fd_pr__res_high_po_0p35 l=391" in lines
+    assert "vr n n_r 0" in lines
+
+
 @pytest.mark.parametrize("text", [
     NETLIST.replace("xr n vss vss", "xr n m vss"),
+    NETLIST.replace("xr n vss vss", "xr n m vss sky130_fd_pr__res_high_po w=0.35 l=10\nxr2 m m2 vss"),
+    NETLIST.replace("xr n vss vss", "xr n m vss sky130_fd_pr__res_high_po w=0.35 l=10\nxr2 m vss vss"
+                    " sky130_fd_pr__res_high_po w=0.35 l=10\nxr3 m vss vss"),
     NETLIST.replace("xcx x vcm", "xr2 n vss vss sky130_fd_pr__res_high_po w=0.35 l=10\nxcx x vcm"),
     NETLIST.replace(".subckt output_stage", ".subckt output_old"),
 ])

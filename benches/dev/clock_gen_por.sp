@@ -20,7 +20,7 @@ rcmp cmp_src cmp 10k
 
 * DEVICE UNDER TEST
 xclk clk_s clk_lp clk_hp pd cal_en ready
-+ s1 s1b s2 s2b l1 l1b l2 l2b hc hcb hd hdb strb rl rlb rh rhb
++ s1 s1b s2 s2b rf rfb l1 l1b l2 l2b hc hcb hd hdb strb rl rlb rh rhb
 + exc cal t0 t1 t2 t3 t4 t5 pdi pdib
 + ctl_clk ctl_rst ctl_cal_en ctl_clk_hp cmp
 + d_ready d_exc d_cal d_rst_lp d_rst_hp d_cr d_t0 d_t1 d_t2 d_t3 d_t4 d_t5

@@ -37,8 +37,10 @@ vs1 s1 0 {vdd}
 vs1b s1b 0 0
 vs2 s2 0 0
 vs2b s2b 0 {vdd}
+vrf rf 0 {vdd}
+vrfb rfb 0 0
 eos_in os_in vcm step 0 1
-xos os_in iout vref vcm ib_os s1 s1b s2 s2b pd pdb vdd 0 output_stage_probe
+xos os_in iout vref vcm ib_os s1 s1b s2 s2b rf rfb pd pdb vdd 0 output_stage_probe
 vos_shift shift step dc {-os_shift}
 eos xos.x xos.n shift 0 -1
 vload iout iout_load 0

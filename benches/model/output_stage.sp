@@ -22,6 +22,11 @@ vs2 s2s 0 pulse({vdd} 0 49.895u 5n 5n 50.195u 100u)
 rs2 s2s s2 1k
 vs2b s2bs 0 pulse(0 {vdd} 49.895u 5n 5n 50.195u 100u)
 rs2b s2bs s2b 1k
+* rf refreshes the mirror's gate from 4.5 us into s1 until s1 ends, as clock_gen does.
+vrf rfs 0 pulse(0 {vdd} 54.6u 5n 5n 45.29u 100u)
+rrf rfs rf 1k
+vrfb rfbs 0 pulse({vdd} 0 54.6u 5n 5n 45.29u 100u)
+rrfb rfbs rfb 1k
 
 * INPUT
 * A copy of vcm, so that the input's switched charge does not return through the vcm node.
@@ -38,7 +43,7 @@ vlevel in_src vcm_copy pwl(0 0 710u 0 710.1u 50m 1110u 50m 1110.1u -50m)
 rin in_src in 1k
 
 * BLOCK UNDER TEST AND THE STIMULATOR INPUT
-xdut in iout vref vcm ib_os s1 s1b s2 s2b pd pdb vdd 0 output_stage_probe
+xdut in iout vref vcm ib_os s1 s1b s2 s2b rf rfb pd pdb vdd 0 output_stage_probe
 vout iout iout_load 0
 xstim iout_load iout_load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -49,7 +49,7 @@ module response_tb #(
 
   // SINE AND FIT
   // The sine starts at START_RAD when the high-pass leaves reset. The sums of a least-squares
-  // fit of iout = a + b sin + c cos are printed. iout is read at the end of s1, as the
+  // fit of iout = a + b sin + c cos are printed. iout is read at the end of s2, as the
   // transistor benches read it.
   real start_ns, phase, s, c;
   real n, sum_i, sum_s, sum_c, sum_ss, sum_cc, sum_sc, sum_is, sum_ic;
@@ -72,7 +72,7 @@ module response_tb #(
     #(SETTLE_S * 1.0e9);
     while (taken < samples) begin
       @(posedge clk_s);
-      #(0.49e9 / FS_HZ);
+      #(0.99e9 / FS_HZ);
       phase = 2.0 * PI * F_HZ * ($realtime - start_ns) * 1.0e-9 + START_RAD;
       s = $sin(phase);
       c = $cos(phase);

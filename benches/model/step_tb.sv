@@ -54,14 +54,14 @@ module step_tb #(
   end
 
   // OUTPUT
-  // Rows of time and iout at the end of s1, in the layout of ngspice's wrdata.
+  // Rows of time and iout at the end of s2, in the layout of ngspice's wrdata.
   initial begin
     if (!$value$plusargs("out=%s", path)) $fatal(1, "step_tb: no +out=FILE");
     file = $fopen(path, "w");
     if (file == 0) $fatal(1, "step_tb: cannot write %s", path);
     forever begin
       @(posedge clk_s);
-      #(0.49e9 / FS_HZ);
+      #(0.99e9 / FS_HZ);
       $fwrite(file, "%0.9e %0.9e\n", $realtime * 1.0e-9, iout);
       if ($realtime * 1.0e-9 > STOP_S) begin
         $fclose(file);

@@ -1,4 +1,4 @@
-// Hold, V-to-I and x4 mirror: node N follows the high-pass once a sensor cycle, iout follows N.
+// Hold, V-to-I and x4 mirror: node N follows the high-pass once a sensor cycle, iout takes N late in the next s1.
 
 `timescale 1ns / 1ps
 
@@ -41,8 +41,17 @@ module output_stage_model #(
     iout = 0.0;
   end
 
-  // SAMPLE IN S1
-  always @(negedge s1) sample = in;
+  // SAMPLE IN S1, MIRROR REFRESHED
+  // The mirror's gate is held across both edges and takes the pass gate late in s1, so iout
+  // changes when s1 ends, to the N of the last update.
+  always @(negedge s1) begin
+    sample = in;
+    if (!pd) begin
+      resistor_a = VI_REST_A + VI_GM_S * (n - N_REST_V);
+      iout = IOUT_REST_A + MIRROR_RATIO * (resistor_a - VI_REST_A);
+      if (iout < 0.0) iout = 0.0;
+    end
+  end
 
   // UPDATE IN S2
   // N_REST_V is simulated with the input at vcm, so the OTA's own offset is already in it.
@@ -53,9 +62,6 @@ module output_stage_model #(
     end else begin
       n = N_REST_V + GAIN * (sample - VCM_V) + MEMORY * (n - N_REST_V);
       if (n < 0.0) n = 0.0;
-      resistor_a = VI_REST_A + VI_GM_S * (n - N_REST_V);
-      iout = IOUT_REST_A + MIRROR_RATIO * (resistor_a - VI_REST_A);
-      if (iout < 0.0) iout = 0.0;
     end
   end
 

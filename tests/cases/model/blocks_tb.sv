@@ -103,8 +103,9 @@ module blocks_tb;
     os_in = VCM + 0.05;
     cycle();
     $display("os_n %0.12g", n);
-    $display("os_iout %0.12g", iout);
+    $display("os_iout_before %0.12g", iout);
     cycle();
+    $display("os_iout %0.12g", iout);
     $display("os_damped %0.12g", n_damped);
 
     // COMPARATOR: 1 mV and 3 mV above vcm against a 2 mV offset

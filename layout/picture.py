@@ -1,5 +1,3 @@
-# Generates doc/charge_amp-layout.png, the picture in doc/layout.md, from the built GDS (make picture).
-
 import os
 import sys
 from pathlib import Path
@@ -9,7 +7,7 @@ import klayout.lay as lay
 SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44)}
 
 
-def main(gds, png):
+def main(gds, png, width=1400, height=700):
     view = lay.LayoutView()
     view.load_layout(str(gds))
     view.load_layer_props(os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp"))
@@ -24,8 +22,8 @@ def main(gds, png):
     view.max_hier()
     view.zoom_fit()
     Path(png).parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(png), 1400, 700)
+    view.save_image(str(png), int(width), int(height))
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:3])
+    main(*sys.argv[1:5])

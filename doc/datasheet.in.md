@@ -108,6 +108,18 @@ Every plot here comes from the folders of the CI run named under Specification, 
 
 ![trim against code](trim.png)
 
+## Output
+
+The output mirror's gate is held on its own 1 pF capacitor through both sensor edges, where the hold's
+switched charge moves the pass gate, and it takes the pass gate again late in s1, 4 to 5 us after clk_s rises
+and until s1 ends. iout therefore changes once a cycle, half a cycle after the hold's update, and holds
+through the update. In power-down the refresh switch is closed, so the pass gate's pull-up also turns the
+mirror off. The plot shows iout over one sensor cycle at rest in the step bench's run without a step at tt,
+against its held value (the mean over the 20 us before 1 us ahead of the next clk_s rising edge, where every
+bench reads iout), before the mirror's gate was held and after.
+
+![iout over one sensor cycle at rest](iout-ripple.png)
+
 ## Response
 
 The model below runs at the real clocks with parameters from the block simulations at each corner (extracted
@@ -117,17 +129,20 @@ clock.
 
 ![model response](model-response.png)
 
-At scaled clocks the model and the transistors (extracted core, other blocks schematic) take the same step of
--200 fF at tt, each less a run without the step, both read at the end of s1 in every cycle.
+At scaled clocks the model and the transistors (extracted core and output stage, other blocks schematic) take the same step of
+-200 fF at tt, each less a run without the step, both read at the end of s2 in every cycle.
 
 ![model and transistors after a step](model-step.png)
 
 ## Layout
 
-The charge amplifier core (OTA, CFB, reference hold, reset switches and trim array) is drawn
-common-centroid and re-simulated after extraction. The other blocks are schematics with estimated wire loads.
+The charge amplifier core (OTA, CFB, reference hold, reset switches and trim array) and the output stage
+(hold, V-to-I, x4 mirror and the held gate) are drawn common-centroid and re-simulated after extraction. The
+other blocks are schematics with estimated wire loads.
 
 ![charge_amp layout](charge_amp-layout.png)
+
+![output_stage layout](output_stage-layout.png)
 
 ## Specification
 

@@ -5,10 +5,13 @@ the trim array. `layout/charge_amp.py` draws it with klayout.db and `make layout
 `build/gds/charge_amp.gds`. The plate and trim-line drivers stay in the schematic cell `plate_driver`, so the
 trim lines b0 to b5, bz and bh are ports of the core.
 
+The OTA is drawn by `layout/ota.py` for the sizes of its instance, and the output stage below uses the same
+function. The devices, via stacks, MIM plates and the rows of fingers with their spine are in `layout/devices.py`.
+
 ![charge_amp layout](charge_amp-layout.png)
 
-The picture is made by `make picture` (`layout/charge_amp_png.py`) and shows the wells, diffusion, poly, met1
-to met4 and capm.
+The pictures are made by `make picture` (`layout/picture.py`) and show the wells, diffusion, poly, met1 to met4
+and capm.
 
 ## Floorplan
 
@@ -114,4 +117,114 @@ the extracted trim LSB).
   netlist, the OTA's inverting input is the net com at the gates of the two devices between xamp_f2 and
   xamp_tail.
 - The drawn OTA is checked against `cells/ota.spice` without its wire-load capacitors, which `make layout`
-  writes to `build/gds/ota_drawn.spice`. The other blocks' OTAs keep their wire loads.
+  writes to `build/gds/ota_drawn.spice`. The OTAs of the blocks that are not drawn keep their wire loads.
+
+# Output stage layout
+
+The cell `output_stage` is drawn whole by `layout/output_stage.py`: the hold OTA, the pass device and the x4
+mirror with their cascodes, xr, the 24 hold units, xcc, the refresh of the mirror's gate with xrg and xcg, the
+cascode bias, the sample and update switches and the power-down devices. `make layout` writes
+`build/gds/output_stage.gds` and the LVS schematic `build/gds/output_stage_drawn.spice`, which is
+`cells/output_stage.spice` without its wire loads, and `signoff/output_stage.toml` checks both.
+
+![output_stage layout](output_stage-layout.png)
+
+## Floorplan
+
+The cell is 203 by 77 um (15614 um²). From left to right it holds:
+
+- xr, 24 segments of res_high_po, 0.35 by 49.625 um, joined in li at alternate ends so that both ends are at the
+  bottom, with a dummy segment on each side.
+- The hold array, 8 by 6 sites of 7.76 um units on a pitch of 10.04 by 9.75 um, the outer ring being dummies.
+- The spine, a met1 line for each net, and nine rows of fingers. The OTA (win = 1, lin = 16, ktail = 2, ksrc = 2)
+  takes the lower six rows. With win = 1 its input pair sits side by side in one row, so the row that holds the
+  crossed halves in the core holds the stage's NMOS switches and refresh here. xmb, xmb2 and xmd share the
+  OTA's bias and source rows. Above them are a row of PMOS switches with the PMOS refresh, xq1 to xq3 and xmd2,
+  then the cascode row and the mirror row.
+- A column with xcc at the bottom, xrg (10 segments of 21.5 um, running along x) and xcg at the top.
+
+Below xr and the array a channel carries a met1 bus for each net of the array and of xr to the spine. The
+capacitors and xrg on the right reach the spine in met2 across a row of fingers, where no met2 track runs.
+Every port and the nets x, n, p, g, gs, y, cs_b, cv_a, cv_b, cd_a, cd_b, pc, mc, vbc and vbm are labelled on their
+spine lines, so the extracted netlist keeps those names.
+
+## Matched placement
+
+| devices | placement |
+|---|---|
+| mirror xmm and pass device xmp | one diffusion of W = 1 um, L = 2 um fingers: dummy, four xmm, two xmp, four xmm, dummy |
+| cascodes xmmc and xmpc | three diffusions in the same order: four xmmc, two xmpc, four xmmc, each between two dummies |
+| hold units | 6 by 4 in a ring of dummies, each unit facing its like through the centre |
+| xr | 24 equal segments between two dummy segments |
+| OTA input pair | side by side on a shared tail |
+| OTA folding sources | ABBA in fingers of W = 1 um |
+
+The cascodes of the mirror and of the pass device have different sources, so they cannot share a diffusion. The
+mirror's dummies have gate, source and drain on vdd, and the cascodes' dummies have all three on the net of their
+own diffusion (mc or pc), so LVS drops them. The dummy units have their top plates tied to their bottom plates on
+vss, and the dummy segments of xr have both ends on vss.
+
+In the map of the hold units below, f is xcf, s xcs, v xcv, d xcd1 to xcd3, e xcd4, x xcx and a dot a
+dummy, with the top row first. xcd4, whose bottom plate is on vss, faces an xcd.
+
+```
+. . . . . . . .
+. x v d d x x .
+. x f s s f x .
+. x f s s f x .
+. x x e d v x .
+. . . . . . . .
+```
+
+Top plates (x, y, cv_a and cd_a) reach a met4 strip in the gap beside their column through a via3 and a met4
+stub. Each column has at most one top-plate net on each side, so no stub crosses another net's strip. Bottom
+plates reach met2 tracks under their column through via2. Strips and tracks run down to the channel.
+
+## Coupling to x
+
+In s1, x is alone on its plates, so every coupling from x to a net that changes between the phases moves n
+between s1 and s2, by 2 mV per fF and per volt of the change. The held gate g keeps the mirror at its s1 value,
+so that step appears as an error of the mirror ratio read in s2. The layout keeps x apart:
+
+- The x bus is the lowest in the channel, under a vss shield, so that no track crosses it.
+- In the rows, x's tracks are the nearest to the switches, which keeps their met1 runs beside the switched
+  strips short, and a vss track runs between x and any clock or switched net. g has the same shields.
+- x's spine line lies between vcm and vbp.
+
+In the first layout the x bus ran beside the cv_a bus, x had 10 fF to cv_a, and n fell by 24 mV from s1 to s2.
+x now has 0.64 fF to cd_a, 0.51 fF to cv_a and 0.44 fF to cv_b, and n falls by 2.2 mV at tt.
+
+## Results
+
+The bench `benches/output_stage_mirror.sp` runs three cycles of s1 and s2 with the input at vcm, which holds n
+near vref/2 and iout near 1.1 uA into a diode-connected nfet_01v8 (W = 2 um, L = 1 um). It reads iout and n in
+the last s1, with the refresh closed, and in the last s2, with the gate held. It then powers the stage down and
+reads xr from the voltage that 250 nA into n gives, so the ratio does not depend on how xr is modelled.
+
+| figure | value | run |
+|---|---|---|
+| DRC, KLayout deck and Magic | no violation | `signoff run signoff/output_stage.toml` |
+| LVS | 81 devices (parallel ones as one), 40 nets and 15 ports match | same run |
+| wiring (output_stage.wiring_fF) | 1030.1 fF | same run |
+| area (bounding box) | 15614 um² | same run |
+| mirror ratio in s1 | 4.0000 (tt), 3.9999 (ss_cold), 4.0001 (ff_hot) | same run, bench mirror |
+| mirror ratio in s2, row mirror_ratio 3.96 to 4.04 | 4.0078 (tt), 4.0016 (ss_cold), 4.0194 (ff_hot) | same run |
+| mirror ratio on the schematic, s1 and s2 | 3.9999 and 4.0072 (tt), 4.0550 and 4.0562 (ss_cold), 3.9548 and 3.9742 (ff_hot) | `signoff sim signoff/output_stage.toml mirror --schematic` |
+| n in the last s1, tt | 0.342 V extracted, 0.303 V on the schematic | same benches |
+| xr at tt | 1.2081 MOhm as drawn, 1.1859 MOhm as a single 1191 um device | ngspice on the kit's model |
+
+In s2 the ratio carries the 2.2 mV step of n and the kick that the opening refresh leaves on g, which lowers
+iout by 0.4 % at tt.
+
+## Open points
+
+- Each segment of xr has its own heads, so the drawn resistor is 1.9 % above the schematic's single device.
+  LVS merges series segments and compares their total length, so it matches. Split into the same 24 segments of
+  48.7 um, the schematic would read 1.1860 MOhm, and `MAIN_RESISTOR` in the script would follow.
+- The top-plate nets y, cv_a and cd_a carry 36 to 43 fF of wiring each, against 3 fF in the schematic's wire
+  loads. With them the extracted hold settles n 39 mV above the schematic with the input at vcm.
+- The schematic's mirror, with xmm and xmp as single instances of nf = 8 and nf = 2, reads 4.055 at ss_cold and
+  3.955 at ff_hot where the drawn fingers read 4.000. We have not looked for the cause.
+- The units are drawn 7.76 um wide, because the schematic's 7.756 um is off the 5 nm grid.
+- As for the core, the stability bench breaks the hold loop at the instance xota, which the flat extraction
+  does not have.

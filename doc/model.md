@@ -12,7 +12,7 @@ equation and updated on the phase edge where the block's switches open. It runs 
 | comparator_model | rising strb | cmp = polarity (gs - vcm - offset) > 0, held until the next strobe |
 | lowpass_model | sample at falling l1, update at rising l2 | y = (Ci (1 + 1/A0) y' + Cin x + (Cin + Cd) vos) / (Ci + Cd + (Ci + Cin + Cd)/A0) |
 | highpass_model | continuous, bleed at rising s2 after a tick | y = ((C1 + Ci) vos - C1 x - Q) / (Ci + (C1 + Ci)/A0), and a bleed removes Cr (vx - y) from Q with Cr across Ci |
-| output_stage_model | sample at falling s1, update at rising s2 | n = n0 + g (x - vcm) + m (n' - n0), with g = (Cs/Cf)/L and m = ((Cf - Cd)/Cf)/L; iout = i0 + k gm (n - n0) |
+| output_stage_model | sample and mirror refresh at falling s1, update at rising s2 | n = n0 + g (x - vcm) + m (n' - n0), with g = (Cs/Cf)/L and m = ((Cf - Cd)/Cf)/L; iout = i0 + k gm (n - n0), taken from the n of the last update when s1 falls |
 
 `canal_model` holds the phases (each 100 ns after its clock edge, as in clock_gen), the strobe (45 ns,
 0.6 us after clk_s rises, during the search), the power-on reset and the blocks.
@@ -20,16 +20,20 @@ equation and updated on the phase edge where the block's switches open. It runs 
 ## Parameters
 
 `python3 -m meas.model_params` makes them at the corner through the netlist that signoff hands the bench,
-with the charge amplifier core extracted.
+with the charge amplifier core and the output stage extracted.
 
 - Capacitors of the filters and the hold are read from the netlist, with the wire loads between the same
-  nets. These are on-chip ratios, which no corner moves.
+  nets. These are on-chip ratios, which no corner moves. In the extracted output stage the hold's units
+  are MIM devices between its labelled nets, and the extracted capacitances between the same nets count
+  as wire loads. Its parasitics to other nets are left out of the hold's gain, and its rest node N
+  comes from its block simulation, as below.
 - Each OTA's DC gain and offset come from an operating point in its stage's own configuration: the gain
   stage, low-pass and high-pass OTAs as followers, and the hold in its own loop with the pass device.
 - Whatever is set against an off-chip or absolute quantity is simulated at the corner: the C-to-V gain
   and offsets (cv_stage with its drivers and a 5 pF sensor), the trim unit and the half unit, vcm, the
   V-to-I's transconductance and rest current and the mirror's ratio (output_stage into the stimulator's
-  diode), and the comparator's offset and polarity.
+  diode, its current read by a 0 V source at node N's end of the resistor's 24 segments), and the
+  comparator's offset and polarity.
 
 ## Bench
 
@@ -48,11 +52,12 @@ block simulations at the same corner and runs the model's -200 fF step and a no-
 clocks. Each has its no-step run taken off, and error_pct compares the incremental current 100 sensor
 cycles after the step. Nothing is shared with the model bench: each bench simulates its own parameters.
 
-The transistor runs read iout as its mean over the last 20 us of s1, because the held output rings from one
-solver step to the next (`doc/failures/step-reading-ringing.md`). Read that way, the -200 fF gain of the
-transistor runs that the model bench made in the signoff run of caf3979 (reltol 1e-3) was 2.3935 nA/fF at tt
-and 2.9527 at ff_hot, and reruns of the same decks at reltol 1e-4 gave 2.3938 and 2.9536. The model writes one
-point a cycle, at the end of s1, and is read there.
+The output mirror's gate is held through both sensor edges and takes the pass gate late in s1, so iout
+changes once a cycle when s1 ends. The transistor runs read iout at the end of s2, as its mean over the 20 us
+before 1 us ahead of the next clk_s rising edge, because the held output rings from one solver step to the
+next (`doc/failures/step-reading-ringing.md`). The model writes one point a cycle at that instant and is read
+there. Both readings hold the same update as the earlier readings at the end of s1, when the mirror followed
+the pass gate.
 
 The model's own tests (`tests/test_model.py`) give each module a known answer: a gain of exactly 4, a
 low-pass pole of 0.75 per cycle, the high-pass gain and one bleed, one trim code, the hold and the V-to-I,
