@@ -53,9 +53,10 @@ xrp   p rfb gs vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 
 xrdn  gs rfb gs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrdp  gs rf gs vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrg   gs g vss sky130_fd_pr__res_high_po w=0.35 l=215  $ 200 kOhm
-* ngspice's gmin on the junctions at g drains about 5 pA, more than the kit's leakage at
-* 27 C. Against that and the switch's charge, cg holds g within 0.5 mV over a cycle.
-xcg   g vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF against vdd, the mirror's source
+* ngspice's gmin on the junctions at gs drains about 5 pA on the schematic, more than the
+* kit's leakage at 27 C, and the extracted stage droops about three times faster. cg is
+* sized against that: at 1.8 pF g falls by about 0.5 mV over a cycle (extracted, tt).
+xcg   g vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF against vdd, the mirror's source
 
 * COMPENSATION
 xcc   p n sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2

@@ -161,20 +161,24 @@ SPINE_PITCH = 0.5
 TRACK_PITCH = 0.44
 
 
-def draw_rows(draw, x0, y0, rows, spine_nets, shielded=(), near=()):
+def draw_rows(draw, x0, y0, rows, spine_nets, shielded=(), near=(), far=(), low=()):
     """Returns the spine's x of each net, the y span of its tracks, the top of the block and the y
     span of each row's diffusion. Strips of the nets in near get the tracks nearest their row, which
-    keeps their met1 runs short."""
+    keeps their met1 runs short, and strips of the nets in far the farthest, in that order. Gates of
+    the nets in low get the lowest tracks of their channel, in that order, so that their runs cross
+    the other gates' tracks and not the reverse."""
     spine = {net: grid(x0 + SPINE_PITCH * k) for k, net in enumerate(spine_nets)}
     left = grid(x0 + SPINE_PITCH * len(spine_nets) + 0.8)
 
     def strip_nets(row):
         nets = [n for group in row[1] if group != "tie" for n in group[2] if n in spine]
         nets = ["vss" if row[0] == "n" else "vdd"] + [n for n in nets if n in near] + nets
-        return list(dict.fromkeys(nets))
+        nets = list(dict.fromkeys(nets))
+        return [n for n in nets if n not in far] + [n for n in far if n in nets[1:]]
 
     def finger_nets(row):
-        return list(dict.fromkeys(n for group in row[1] if group != "tie" for n in group[3]))
+        nets = list(dict.fromkeys(n for group in row[1] if group != "tie" for n in group[3]))
+        return [n for n in low if n in nets] + [n for n in nets if n not in low]
 
     def shield(entries):
         order = entries[:1]
@@ -246,6 +250,12 @@ def draw_rows(draw, x0, y0, rows, spine_nets, shielded=(), near=()):
     for net, ty in tracks:
         xs = ends.get((net, ty), [])
         if not xs:
+            continue
+        if net not in spine:
+            # gates of a net without a spine line are joined to each other only, for the host to reach
+            draw.box("met2", min(xs) - 0.16, ty - 0.13, max(xs) + 0.16, ty + 0.13)
+            span[net] = (ty, ty)
+            reach[net, ty] = max(xs)
             continue
         draw.box("met2", spine[net] - 0.16, ty - 0.13, max(xs) + 0.16, ty + 0.13)
         draw.square("via", spine[net], ty, 0.15)

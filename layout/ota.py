@@ -59,10 +59,11 @@ def ota_rows(sizes):
     return rows
 
 
-def draw_ota(draw, x0, y0, spine, sizes=None, ports=None, extra=None, more_rows=(), shielded=(), near=()):
+def draw_ota(draw, x0, y0, spine, sizes=None, ports=None, extra=None, more_rows=(), shielded=(), near=(),
+             far=(), low=()):
     """Draws the OTA for the given sizes in rows of fingers with the host's own groups appended
     (extra, by row name) and its own rows above (more_rows). ports maps the OTA's ports to the
-    host's nets. Returns what draw_rows returns."""
+    host's nets. shielded, near, far and low go to draw_rows, and its results are returned."""
     ports = ports or {}
     rows = ota_rows(sizes or {})
     for name, groups in (extra or {}).items():
@@ -80,4 +81,4 @@ def draw_ota(draw, x0, y0, spine, sizes=None, ports=None, extra=None, more_rows=
         if groups:
             drawn.append((kind, [rename(group) for group in groups]))
     drawn += list(more_rows)
-    return draw_rows(draw, x0, y0, drawn, spine, shielded, near)
+    return draw_rows(draw, x0, y0, drawn, spine, shielded, near, far, low)

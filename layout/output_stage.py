@@ -1,7 +1,7 @@
 import sys
 from pathlib import Path
 
-from devices import Drawing, grid, plate, spine_line, via_stack
+from devices import CONTACT, Drawing, grid, plate, spine_line, via_stack
 from ota import draw_ota
 
 # REFRESH OF THE HELD GATE
@@ -11,7 +11,7 @@ REFRESH_NMOS = [(0.84, 0.15, ["p", "gs"], ["rf"]),       # xrn
 REFRESH_PMOS = [(0.84, 0.15, ["p", "gs"], ["rfb"]),      # xrp
                 (0.42, 0.15, ["gs", "gs"], ["rf"])]      # xrdp
 GATE_RESISTOR = (10, 21.5)  # xrg from gs to g, segments and length of each, 215 um in all
-HELD_CAP = 22.0             # xcg side
+HELD_CAP = 30.0             # xcg side
 
 # OTHER DEVICES
 SWITCH = (0.42, 0.15)
@@ -24,9 +24,9 @@ OTA_PORTS = {"out": "p", "inp": "x", "inn": "vcm"}
 # neighbours there.
 PORTS = ["in", "iout", "vref", "vcm", "ib", "s1", "s1b", "s2", "s2b", "rf", "rfb", "pd", "pdb", "vdd", "vss"]
 LABELLED = ["x", "n", "p", "g", "gs", "y", "cs_b", "cv_a", "cv_b", "cd_a", "cd_b", "pc", "mc", "vbc", "vbm"]
-SPINE = ["vss", "vdd", "ib", "pd", "pdb", "s1", "s1b", "s2", "s2b", "rf", "rfb", "in", "vref", "cs_b", "y",
-         "cv_a", "cv_b", "cd_a", "cd_b", "iout", "mc", "pc", "n", "p", "gs", "vbm", "vbc", "vcm", "x", "vbp",
-         "g", "vbpc", "vbnc", "tail", "n1", "n2", "o1", "f1", "f2"]
+SPINE = ["vss", "iout", "vbm", "vdd", "gs", "ib", "pd", "pdb", "s1", "s1b", "s2", "s2b", "rf", "rfb", "in",
+         "vref", "cs_b", "y", "cv_a", "cv_b", "cd_a", "cd_b", "pc", "n", "p", "vbc", "vcm", "x", "vbp",
+         "vbpc", "vbnc", "tail", "n1", "n2", "o1", "f1", "f2", "g", "mc"]
 
 # SHIELDS
 # In s1 x is alone on its plates, and every fF from x to a net that changes between the phases
@@ -35,8 +35,18 @@ SPINE = ["vss", "vdd", "ib", "pd", "pdb", "s1", "s1b", "s2", "s2b", "rf", "rfb",
 # met1 runs beside the switched strips short.
 CLOCKS = {"s1", "s1b", "s2", "s2b", "rf", "rfb", "pd", "pdb"}
 SWITCHED = {"n", "p", "gs", "in", "vref", "y", "cs_b", "cv_a", "cv_b", "cd_a", "cd_b"}
-SHIELDED = [({"x"}, CLOCKS | SWITCHED | {"g"}), ({"g"}, CLOCKS | SWITCHED)]
-NEAR = {"x", "g"}
+# iout, mc and vbm carry the held output current, so they get the same shields from the switched
+# nets, from x and from the pass path (pc, vbc). Their tracks are ordered so that the few runs of
+# the pass device's cascode and of p cross them, not the many runs of the mirror. iout and vbm have
+# the first spine lines, where only vss tracks cross them, and mc the last, so that its tracks
+# cross no spine line of pc. gs reaches g through xrg while the refresh is open, so it is kept
+# from p and the pass path too, by its spine line beside vdd and by vss tracks.
+OUTPUT = {"iout", "mc", "vbm"}
+SHIELDED = [({"x"}, CLOCKS | SWITCHED | {"g"}), ({"g"}, CLOCKS | SWITCHED),
+            (OUTPUT, CLOCKS | SWITCHED | {"x", "pc", "vbc"}), ({"gs"}, {"p", "n", "pc", "vbc"})]
+NEAR = {"x", "g", "mc"}
+FAR = ["vbm", "iout"]
+LOW = ["pc", "vbc", "vbm", "p"]
 
 
 # ROWS
@@ -53,28 +63,32 @@ EXTRA = {
 }
 PMOS_SWITCHES = ("p", [switch(["in", "cs_b", "vcm", "y", "x"], ["s1b", "s2b", "s1b", "s2b"]),
                        switch(["cd_a", "x", "cv_a"], ["s2b", "s2b"]),
-                       switch(["cd_b", "vdd", "vbc"], ["s2b", "pdb"]),
-                       switch(["vdd", "vbm"], ["pdb"])]
+                       switch(["cd_b", "vdd", "vbc"], ["s2b", "pdb"])]
                  + REFRESH_PMOS
                  + [(0.42, 1, ["vdd", "p"], ["pdb"]),             # xq1
                     "tie",
+                    switch(["vdd", "vbm"], ["pdb"]),               # xq3, away from the strips of p and vbc
                     (0.42, 20, ["vdd", "vbm"], ["vbm"])])         # xmd2
 
 # MIRROR AND PASS DEVICE
 # Fingers of W = 1 um. The pass device's two fingers sit in the middle of the mirror's eight, with a
 # dummy at each end, so both share one centroid. Their cascodes have different sources, so they are
-# three diffusions in the same order, each with a dummy at both ends. A dummy's gate is tied to its
-# own diffusion, which LVS drops.
+# three diffusions in the same order, each with a dummy at both ends and with a well tie between
+# them, which keeps the runs of mc and pc apart. A dummy's gate is tied to its own diffusion, which
+# LVS drops. The mirror's gates right of the pass device are drawn as g_right, which has no spine
+# line, and reach xcg from the right.
 MIRROR = ("p", [(1, 2, ["vdd", "vdd", "mc", "vdd", "mc", "vdd", "pc", "vdd", "mc", "vdd", "mc", "vdd", "vdd"],
-                 ["vdd", "g", "g", "g", "g", "p", "p", "g", "g", "g", "g", "vdd"])])
+                 ["vdd", "g", "g", "g", "g", "p", "p", "g_right", "g_right", "g_right", "g_right", "vdd"])])
+END_TIE = 0.5 + 0.2 + 0.41  # from a row's last diffusion to the end of its closing tie
 MIRROR_CASCODE = (1, 1, ["mc", "mc", "iout", "mc", "iout", "mc", "mc"], ["mc", "vbm", "vbm", "vbm", "vbm", "mc"])
-CASCODES = ("p", [MIRROR_CASCODE, (1, 1, ["pc", "pc", "n", "pc", "pc"], ["pc", "vbc", "vbc", "pc"]),
+CASCODES = ("p", [MIRROR_CASCODE, "tie", (1, 1, ["pc", "pc", "n", "pc", "pc"], ["pc", "vbc", "vbc", "pc"]), "tie",
                   MIRROR_CASCODE])
 
 
 def block(draw, x0, y0):
     return draw_ota(draw, x0, y0, SPINE, sizes=OTA_SIZES, ports=OTA_PORTS, extra=EXTRA,
-                    more_rows=[PMOS_SWITCHES, CASCODES, MIRROR], shielded=SHIELDED, near=NEAR)
+                    more_rows=[PMOS_SWITCHES, CASCODES, MIRROR], shielded=SHIELDED, near=NEAR,
+                    far=FAR, low=LOW)
 
 
 # HOLD CAPACITORS
@@ -284,37 +298,58 @@ def main(path):
         land(draw, spine, reach, net, turn, y)
 
     # RIGHT OF THE ROWS
-    # xcc at the bottom, the gate resistor above it and xcg at the top, each landing on the spine
-    # through met2 in a row of the block. Each plate's left edge carries its top plate's strap
-    # and its bottom plate's via2.
+    # xcc at the bottom, the gate resistor above it and xcg at the top. The top plates take the
+    # track of p in the pair row's channel and the track of the mirror's right gates on to the
+    # right, and the other terminals land on the spine through met2 in a row of the block. Each
+    # plate's left edge carries its top plate's strap and its bottom plate's via2.
     cap_x = grid(max(b[2] for b in bands) + 0.4 + 2.9)
-    cc = plate(draw, cap_x, 0.2, COMPENSATION, "l", "l")
+    output_track, gate_track = span["p"][0], span["g_right"][0]
+    # the mirror's last g gate, inside its end dummy and the well tie that closes the row
+    finger = MIRROR[1][0][1]
+    last_gate = grid(bands[-1][2] - END_TIE - 2 * CONTACT - 1.5 * finger)
+    cc = plate(draw, cap_x, 1.0, COMPENSATION, "l", "l")
     cg = plate(draw, cap_x, grid(block_top - HELD_CAP - 1.0), HELD_CAP, "l", "l")
-    for capacitor, top_net, bottom_net, top_y, bottom_y in ((cc, "p", "n", level(bands, 0, 1), level(bands, 1)),
-                                                            (cg, "g", "vdd", level(bands, 8), level(bands, 7))):
+    for capacitor, top_y, start, bottom_net, bottom_y in ((cc, output_track, spine["p"], "n", level(bands, 1)),
+                                                          (cg, gate_track, last_gate, "vdd", level(bands, 7))):
         assert capacitor[1] + 0.6 < min(top_y, bottom_y) and max(top_y, bottom_y) < capacitor[3] - 0.6
         stack = grid(capacitor[0] - 0.45 - 1.3 - 0.25)
         draw.box("met4", stack - 0.25, top_y - 0.165, capacitor[0] + 0.405, top_y + 0.165)
         via_stack(draw, stack, top_y, "met2", "met4")
-        land(draw, spine, reach, top_net, stack, top_y)
+        draw.box("met2", start, top_y - 0.13, stack, top_y + 0.13)
         for k in range(3):
             draw.square("via2", capacitor[0] - 0.26, bottom_y - 0.4 + 0.4 * k, 0.2)
         draw.box("met2", capacitor[0] - 0.445, bottom_y - 0.585, capacitor[0] - 0.075, bottom_y + 0.585)
         land(draw, spine, reach, bottom_net, capacitor[0] - 0.26, bottom_y)
+
+    # The mirror's gates left of the pass device reach xcg over the top of the block, because a
+    # track of g below the pass device's gates would be crossed by their runs. A vss track keeps
+    # that line off the pc track below it.
+    stack = grid(cg[0] - 0.45 - 1.3 - 0.25)
+    top_shield, top_line = grid(block_top), grid(block_top + 0.6)
+    draw.box("met2", spine["vss"] - 0.16, top_shield - 0.13, bands[-1][2], top_shield + 0.13)
+    draw.square("via", spine["vss"], top_shield, 0.15)
+    reach["vss"] = (reach["vss"][0], top_shield)
+    draw.box("met2", spine["g"] - 0.16, top_line - 0.13, stack + 0.14, top_line + 0.13)
+    draw.square("via", spine["g"], top_line, 0.15)
+    draw.box("met2", stack - 0.14, gate_track, stack + 0.14, top_line + 0.13)
+    reach["g"] = (reach["g"][0], top_line)
 
     # gate resistor, its segments along x with both ends on the left
     segments, length = GATE_RESISTOR
     gate_y = grid(level(bands, 4) + SEGMENT_WIDTH / 2 + 0.6)
     turned = Turned(draw, grid(cap_x - 0.45 + HEAD), gate_y)
     gate_ends, _ = draw_resistor(turned, 0.0, 0.0, segments, length, dummies=False)
-    # Both land in the row of the folding sources. Over the row of the refresh switches g took
-    # 0.45 fF from rfb.
-    for net, end, target in (("g", gate_ends["first"], level(bands, 4, 1)),
+    # gs lands in the row of the folding sources, and g goes up beside the rows to the track on
+    # to xcg, so that no switched track crosses a spine line of g.
+    for net, end, target in (("g", gate_ends["first"], gate_track),
                              ("gs", gate_ends["last"], level(bands, 4, 0))):
         x, y = turned.point(*end)
         draw.square("via", x, y, 0.15)
         draw.box("met2", x - 0.14, min(y, target) - 0.16, x + 0.14, max(y, target) + 0.16)
-        land(draw, spine, reach, net, x, target)
+        if net == "g":
+            draw.box("met2", stack, target - 0.13, x + 0.14, target + 0.13)
+        else:
+            land(draw, spine, reach, net, x, target)
 
     # SPINE LINES AND LABELS
     for net in SPINE:

@@ -17,14 +17,16 @@ from .variants import check, expand, write_variant
 
 BENCHES = Path("benches/model")
 PERIOD = 100e-6
-READ_WINDOW = (79.8e-6, 99.8e-6)
+READ_WINDOW = (79.8e-6, 99.8e-6)  # end of s1 in the block benches
+HOLD_WINDOW = (129.8e-6, 149.8e-6)  # end of the next s2, where the output mirror holds what s1 gave it
 VREF = 0.6
 OTA_SIZES = ("ktail", "ksrc", "win", "lin")
 OTA_STAGES = {"gs": "gain_stage", "lp": "lowpass", "hp": "highpass"}
 STEP_V = 5e-3
 
 # Capacitors by the nets of their plates, as the cells name them. Wire loads between the same
-# nets count too: on a damping node (damp, cd_a) a few fF set the stage's DC gain, Cs over Cd.
+# nets count too. The damping capacitors (damp, cd_a) are only a check here, because the model
+# takes them from each stage's settled gain with the junctions of their switches.
 CAPACITORS = {
     "gs_cs_ff": ("gain_stage", [("top", "bot")]),
     "gs_cf_ff": ("gain_stage", [("sum", "out")]),
@@ -218,11 +220,26 @@ def parse_charge_amp(path):
     }
 
 
+def held_levels(data, names, window=READ_WINDOW):
+    """Rest, high and low readings in the window of cycles 6, 10 and 14, as the macro's step is read."""
+    windows = {"rest": 6, "high": 10, "low": 14}
+    return {key: {name: average(data, name, *(cycle * PERIOD + time for time in window)) for name in names}
+            for key, cycle in windows.items()}
+
+
+def parse_gain_stage(path):
+    level = held_levels(read_wrdata(path, ["in", "out"]), ("in", "out"))
+    high, low = level["high"], level["low"]
+    if abs(high["out"] - low["out"]) < 1e-3:
+        raise MeasureError("the gain stage's output did not follow the input")
+    return {"gs_gain": (high["out"] - low["out"]) / (high["in"] - low["in"])}
+
+
 def parse_output_stage(path):
     data = read_wrdata(path, ["in", "n", "ir", "iout"])
-    windows = {"rest": 6, "high": 10, "low": 14}
-    level = {key: {name: average(data, name, cycle * PERIOD, (cycle + 1) * PERIOD) for name in ("in", "n", "ir", "iout")}
-             for key, cycle in windows.items()}
+    level = held_levels(data, ("in", "n", "ir"))
+    for key, value in held_levels(data, ("iout",), HOLD_WINDOW).items():
+        level[key].update(value)
     high, low, rest = level["high"], level["low"], level["rest"]
     if abs(high["n"] - low["n"]) < 1e-3 or abs(high["ir"] - low["ir"]) < 1e-10:
         raise MeasureError("node n or the resistor's current did not follow the input")
@@ -257,6 +274,22 @@ def parse_comparator(path, ramp_from, ramp_step, vdd):
     return flip, -1 if high[0] else 1, band
 
 
+def damping(found):
+    """Each damping capacitor as the stage's settled gain shows it, with its switches' junctions.
+
+    Cd returns the old output to the summing node, so whatever else on its plate follows the
+    output acts as more Cd and sets the DC gain, Cs over Cd, and the memory (Cf - Cd)/Cf.
+    """
+    gain_stage = (found["gs_cs_ff"] / found["gs_gain"] - found["gs_cs_ff"] / found["gs_a0"]) / (1 + 1 / found["gs_a0"])
+    loop = sum(found[f"os_{name}_ff"] for name in ("cf", "cs", "cv", "cx")) / found["os_a0"]
+    hold = (found["os_cs_ff"] / abs(found["os_gain"]) - loop) / (1 + 1 / found["os_a0"])
+    for name, value, drawn in (("gs", gain_stage, found["gs_cd_ff"]), ("os", hold, found["os_cd_ff"])):
+        if not 0.9 * drawn < value < 1.1 * drawn:
+            raise MeasureError(f"the {name} stage's gain gives a damping capacitor of {value:.4g} fF, "
+                               f"against {drawn:.4g} fF drawn")
+    return {"gs_damping_ff": gain_stage, "os_damping_ff": hold}
+
+
 # RUNS
 
 def run(folder, header, netlist, body, settings):
@@ -288,13 +321,17 @@ def measure(header, netlist_path, folder, root, vdd):
     dc_settings = [(f"{stage}_{size}", value) for stage, cell in OTA_STAGES.items()
                    for size, value in ota_sizes(netlist, cell).items()]
     dc_settings.append(("os_shift", f"{os_shift:.6g}"))
-    body = {name: expand(root / BENCHES / f"{name}.sp", root) for name in ("dc", "charge_amp", "output_stage", "comparator")}
+    body = {name: expand(root / BENCHES / f"{name}.sp", root)
+            for name in ("dc", "charge_amp", "gain_stage", "output_stage", "comparator")}
 
     def dc():
         return parse_dc(run(folder / "dc", header, netlist_path, probe + body["dc"], dc_settings) / "dc.txt", os_shift)
 
     def charge_amp():
         return parse_charge_amp(run(folder / "charge_amp", header, netlist_path, body["charge_amp"], []) / "charge_amp.txt")
+
+    def gain_stage():
+        return parse_gain_stage(run(folder / "gain_stage", header, netlist_path, body["gain_stage"], []) / "gain_stage.txt")
 
     def output_stage():
         folder_run = run(folder / "output_stage", header, netlist_path, probe + body["output_stage"], [])
@@ -304,7 +341,7 @@ def measure(header, netlist_path, folder, root, vdd):
         return comparator_runs(folder / "comparator", header, netlist_path, body["comparator"], vdd)
 
     with ThreadPoolExecutor(max_workers=4) as pool:
-        futures = {job.__name__: pool.submit(job) for job in (dc, charge_amp, output_stage, comparator)}
+        futures = {job.__name__: pool.submit(job) for job in (dc, charge_amp, gain_stage, output_stage, comparator)}
     for future in futures.values():
         if future.exception() and not isinstance(future.exception(), MeasureError):
             raise future.exception()
@@ -313,6 +350,7 @@ def measure(header, netlist_path, folder, root, vdd):
         raise MeasureError("; ".join(failed))
     for future in futures.values():
         found.update(future.result())
+    found.update(damping(found))
     return found
 
 

@@ -47,8 +47,9 @@ def test_lowpass_pole_and_gain(answers):
 
 def test_highpass_inverts_and_bleeds(answers):
     assert answers["hp_reset"] == pytest.approx(0.0, abs=1e-12)
-    assert answers["hp_step"] == pytest.approx(-0.02, rel=1e-9)
-    assert answers["hp_bled"] == pytest.approx(-0.02 * 1000 / 1250, rel=1e-9)
+    # Cr sits across Ci between ticks
+    assert answers["hp_step"] == pytest.approx(-0.01 * 2000 / 1250, rel=1e-9)
+    assert answers["hp_bled"] == pytest.approx(answers["hp_step"] * 1000 / 1250, rel=1e-9)
     assert answers["hp_held"] == pytest.approx(answers["hp_bled"], rel=1e-12)
 
 

@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from meas import MeasureError
-from meas.model_params import (PERIOD, STROBES, capacitor_params, main, ota_sizes, parse_charge_amp, parse_comparator,
-                               parse_dc, parse_output_stage, probed_output_stage)
+from meas.model_params import (PERIOD, STROBES, capacitor_params, damping, main, ota_sizes, parse_charge_amp,
+                               parse_comparator, parse_dc, parse_gain_stage, parse_output_stage, probed_output_stage)
 
 # Units of 200 fF (a), 50 fF (b) and 800 fF (c), so that every capacitor has its own value.
 A = "sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85"
@@ -230,9 +230,34 @@ def test_charge_amp_garbled(tmp_path):
         parse_charge_amp(tmp_path / "absent.txt")
 
 
+# GAIN STAGE
+
+def gain_stage_run(tmp_path, gain=3.9, stop=1505e-6):
+    time = np.arange(0, stop + 0.5e-6, 0.5e-6)
+    cycle = (time // PERIOD).astype(int)
+    level = np.select([cycle >= 11, cycle >= 7], [-50e-3, 50e-3], 0.0)
+    held = np.select([cycle >= 12, cycle >= 8], [-50e-3, 50e-3], 0.0)
+    out = 0.9 + gain * held + 20e-3 * ((time % PERIOD) < 1e-6)
+    path = tmp_path / "gain_stage.txt"
+    write_columns(path, time, [0.9 + level, out])
+    return path
+
+
+def test_gain_stage_read_at_the_end_of_s1(tmp_path):
+    # the glitch at the start of each cycle is left out of the reading
+    assert parse_gain_stage(gain_stage_run(tmp_path))["gs_gain"] == pytest.approx(3.9, rel=1e-9)
+
+
+def test_gain_stage_garbled(tmp_path):
+    with pytest.raises(MeasureError):
+        parse_gain_stage(gain_stage_run(tmp_path, gain=0))
+    with pytest.raises(MeasureError):
+        parse_gain_stage(gain_stage_run(tmp_path, stop=1450e-6))
+
+
 # OUTPUT STAGE
 
-def output_stage_run(tmp_path, gain=0.99, stop=1505e-6):
+def output_stage_run(tmp_path, gain=0.99, stop=1555e-6):
     time = np.arange(0, stop + 0.5e-6, 0.5e-6)
     cycle = (time // PERIOD).astype(int)
     level = np.select([cycle >= 11, cycle >= 7], [-50e-3, 50e-3], 0.0)
@@ -240,7 +265,11 @@ def output_stage_run(tmp_path, gain=0.99, stop=1505e-6):
     vin = 0.9 + level
     n = 0.31 + gain * held + 2e-3 * ((time % PERIOD) < 1e-6)
     resistor = n / 1.2e6
-    iout = 4 * resistor + 10e-9
+    # the mirror takes n from 55 us into a cycle until s1 ends, and holds it 5 nA higher after
+    refreshed = ((time - 55e-6) // PERIOD).astype(int)
+    mirrored = 0.31 + gain * np.select([refreshed >= 12, refreshed >= 8], [-50e-3, 50e-3], 0.0)
+    window = ((time % PERIOD) >= 55e-6) & ((time % PERIOD) < 99.9e-6)
+    iout = 4 * mirrored / 1.2e6 + 10e-9 + np.where(window, 0.0, 5e-9)
     path = tmp_path / "output_stage.txt"
     write_columns(path, time, [vin, n, resistor, iout])
     return path
@@ -248,13 +277,13 @@ def output_stage_run(tmp_path, gain=0.99, stop=1505e-6):
 
 def test_output_stage_known(tmp_path):
     found = parse_output_stage(output_stage_run(tmp_path))
-    glitch = 2e-3 * 1e-6 / PERIOD
-    assert found["os_n_rest_v"] == pytest.approx(0.31 + glitch, abs=1e-6)
-    assert found["os_gain"] == pytest.approx(0.99, rel=1e-4)
-    assert found["vi_rest_a"] == pytest.approx((0.31 + glitch) / 1.2e6, rel=1e-4)
+    assert found["os_n_rest_v"] == pytest.approx(0.31, rel=1e-9)
+    assert found["os_gain"] == pytest.approx(0.99, rel=1e-9)
+    assert found["vi_rest_a"] == pytest.approx(0.31 / 1.2e6, rel=1e-9)
     assert found["vi_gm_s"] == pytest.approx(1 / 1.2e6, rel=1e-6)
     assert found["mirror_ratio"] == pytest.approx(4, rel=1e-6)
-    assert found["iout_rest_a"] == pytest.approx(4 * (0.31 + glitch) / 1.2e6 + 10e-9, rel=1e-4)
+    # read while the mirror holds, so the 5 nA that the refresh leaves counts
+    assert found["iout_rest_a"] == pytest.approx(4 * 0.31 / 1.2e6 + 15e-9, rel=1e-9)
 
 
 def test_output_stage_inverting(tmp_path):
@@ -265,9 +294,33 @@ def test_output_stage_garbled(tmp_path):
     with pytest.raises(MeasureError):
         parse_output_stage(output_stage_run(tmp_path, gain=0))
     with pytest.raises(MeasureError):
-        parse_output_stage(output_stage_run(tmp_path, stop=1450e-6))
+        parse_output_stage(output_stage_run(tmp_path, stop=1530e-6))
     with pytest.raises(MeasureError):
         parse_output_stage(tmp_path / "absent.txt")
+
+
+# DAMPING
+
+def stage_gains(gs_cd=255.0, os_cd=504.0):
+    found = {"gs_cs_ff": 1000.0, "gs_cd_ff": 253.0, "gs_a0": 5000.0,
+             "os_cs_ff": 500.0, "os_cf_ff": 500.0, "os_cv_ff": 250.0, "os_cd_ff": 503.0, "os_cx_ff": 1250.0,
+             "os_a0": 20000.0}
+    found["gs_gain"] = 1000.0 / (gs_cd + (1000.0 + gs_cd) / 5000.0)
+    found["os_gain"] = -500.0 / (os_cd + (2500.0 + os_cd) / 20000.0)
+    return found
+
+
+def test_damping_from_the_settled_gains():
+    found = damping(stage_gains())
+    assert found["gs_damping_ff"] == pytest.approx(255.0, rel=1e-9)
+    assert found["os_damping_ff"] == pytest.approx(504.0, rel=1e-9)
+
+
+def test_damping_far_from_drawn():
+    with pytest.raises(MeasureError):
+        damping(stage_gains(gs_cd=300.0))
+    with pytest.raises(MeasureError):
+        damping(stage_gains(os_cd=400.0))
 
 
 # COMPARATOR

@@ -49,7 +49,7 @@ xstim iout_load iout_load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.
 
 .control
 save v(in) v(xdut.n) i(v.xdut.vr) i(vout)
-tran 1u 1505u
+tran 1u 1555u
 wrdata output_stage.txt v(in) v(xdut.n) i(v.xdut.vr) i(vout)
 .endc
 .end

@@ -12,12 +12,13 @@ module highpass_model #(
 ) (
     input  logic s2,
     input  logic rst,
-    input  logic bleed,  // Cr across Ci, then dumped, in this s2
+    input  logic bleed,  // Cr dumped in this s2
     input  real  in,
     output real  out
 );
 
-  real charge;  // fF V on the summing node, C1 and Ci plates
+  real charge;  // fF V on the summing node, C1, Ci and Cr plates
+  real feedback;  // Ci, with Cr across it except while it is dumped
   real vx;
   real y;
 
@@ -27,28 +28,34 @@ module highpass_model #(
 
   initial begin
     charge = 0.0;
+    feedback = CI_FF + CR_FF;
     out = VCM_V;
   end
 
   // CONTINUOUS TRANSFER
   // While in reset, x is tied to out and Q follows the input.
-  always @(in or rst or charge) begin
+  always @(in or rst or charge or feedback) begin
     if (rst) begin
       y = OFFSET_V / (1.0 + 1.0 / A0);
       charge = C1_FF * (y - (in - VCM_V));
       out = VCM_V + y;
     end else begin
-      out = VCM_V + output_for(charge, in, CI_FF);
+      out = VCM_V + output_for(charge, in, feedback);
     end
   end
 
   // BLEED
+  // Cr sits across Ci between ticks. In the tick's s2 it leaves x with its charge and is
+  // dumped to vcm, and it returns empty when s2 ends.
   always @(posedge s2) begin
     if (bleed && !rst) begin
       y = output_for(charge, in, CI_FF + CR_FF);
       vx = OFFSET_V - y / A0;
       charge = charge - CR_FF * (vx - y);
+      feedback = CI_FF;
     end
   end
+
+  always @(negedge s2) feedback = CI_FF + CR_FF;
 
 endmodule

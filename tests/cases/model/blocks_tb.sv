@@ -85,7 +85,7 @@ module blocks_tb;
     repeat (9) lp_cycle();
     $display("lp_ten %0.12g", lp_out - VCM);
 
-    // HIGH-PASS: gain -C1/Ci, then one bleed leaves Ci/(Ci+Cr) of the output
+    // HIGH-PASS: gain -C1/(Ci+Cr), then one bleed leaves Ci/(Ci+Cr) of the output
     hp_in = VCM + 0.01;
     #10 $display("hp_reset %0.12g", hp_out - VCM);
     hp_in = VCM;
@@ -95,7 +95,7 @@ module blocks_tb;
     bleed = 1'b1;
     cycle();
     bleed = 1'b0;
-    $display("hp_bled %0.12g", hp_out - VCM);
+    #10 $display("hp_bled %0.12g", hp_out - VCM);
     cycle();
     $display("hp_held %0.12g", hp_out - VCM);
 

@@ -129,8 +129,8 @@ that is already high at time zero and takes it at that edge instead.
 | benches/ | ngspice testbenches of the sign-off configurations, `crossings.toml` for the crossings outside CI; `benches/model/` holds the model's block decks and Icarus testbenches, `benches/logic/` the logic's self-checking bench and reset test, and `benches/dev/` block characterisation benches |
 | flow/ | the stock OpenROAD flow of control: `run.sh`, its config.mk, SDC and per-corner slack report (`doc/flow.md`) |
 | meas/ | measurement code used by the benches' scripts, with tests in `tests/` |
-| layout/ | the klayout.db script of the charge amplifier core, and the script of its picture |
-| signoff/ | `canal.toml`, the locked limits `canal.limits.toml`, `charge_amp.toml` for the drawn core, and `pending` |
+| layout/ | klayout.db scripts of the charge amplifier core and the output stage, the OTA and the devices they share, and the script of their pictures (`doc/layout.md`) |
+| signoff/ | `canal.toml`, the locked limits `canal.limits.toml`, `charge_amp.toml` and `output_stage.toml` for the drawn blocks, and `pending` |
 | doc/ | datasheet (`datasheet.md`, generated from `datasheet.in.md`), design review, notes on the model, the flow and the layout, figures at the crossings (`crossings.md`, generated), high-pass leakage estimate, and notes on each design failure met (`doc/failures/`) |
 
 ## Running
@@ -141,10 +141,16 @@ everything failing is on the pending list.
 
 - Whole macro at typical, printing its figures: `make typical` (about 20 minutes on one core).
 - Tests of the measurement code: `make test`.
+
+Both set themselves up on a fresh machine. They make a virtual environment in `build/venv` with the
+packages of `requirements.txt` (numpy and pytest, from PyPI) and put it first on the benches' path, and
+`make typical` also builds the logic for cosimulation and the layouts. Beyond those packages they need
+python3 with its venv module, and the tools that CI checks for (ngspice, Icarus Verilog, signoff, and
+klayout's Python in `$PYTHON_EXE` for the layouts).
 - Each bench at the crossings of the specification's ranges that CI does not run (`benches/crossings.toml`):
   `make crossings`, or `make crossings BENCHES="trim startup"` for some of them. It writes `doc/crossings.md`.
-- The charge amplifier's layout: `make layout` writes `build/gds/charge_amp.gds`, and `make picture` redraws
-  `doc/charge_amp-layout.png`.
+- The layouts: `make layout` writes `build/gds/charge_amp.gds` and `build/gds/output_stage.gds`, and
+  `make picture` redraws `doc/charge_amp-layout.png` and `doc/output_stage-layout.png`.
 - The control logic through the stock OpenROAD flow: `make flow` (about 1.5 minutes on one core, in
   `build/flow/`). The routed layout is not committed.
 - One bench of the model at one corner: `signoff sim signoff/canal.toml model --corner tt` (about 1

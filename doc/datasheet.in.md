@@ -110,7 +110,7 @@ Every plot here comes from the folders of the CI run named under Specification, 
 
 ## Output
 
-The output mirror's gate is held on its own 1 pF capacitor through both sensor edges, where the hold's
+The output mirror's gate is held on its own 1.8 pF capacitor through both sensor edges, where the hold's
 switched charge moves the pass gate, and it takes the pass gate again late in s1, 4 to 5 us after clk_s rises
 and until s1 ends. iout therefore changes once a cycle, half a cycle after the hold's update, and holds
 through the update. In power-down the refresh switch is closed, so the pass gate's pull-up also turns the

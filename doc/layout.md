@@ -131,20 +131,22 @@ cascode bias, the sample and update switches and the power-down devices. `make l
 
 ## Floorplan
 
-The cell is 203 by 77 um (15614 um²). From left to right it holds:
+The cell is 203 by 84 um (17079 um²). From left to right it holds:
 
-- xr, 24 segments of res_high_po, 0.35 by 49.625 um, joined in li at alternate ends so that both ends are at the
+- xr, 24 segments of res_high_po, 0.35 by 48.7 um, joined in li at alternate ends so that both ends are at the
   bottom, with a dummy segment on each side.
 - The hold array, 8 by 6 sites of 7.76 um units on a pitch of 10.04 by 9.75 um, the outer ring being dummies.
 - The spine, a met1 line for each net, and nine rows of fingers. The OTA (win = 1, lin = 16, ktail = 2, ksrc = 2)
   takes the lower six rows. With win = 1 its input pair sits side by side in one row, so the row that holds the
   crossed halves in the core holds the stage's NMOS switches and refresh here. xmb, xmb2 and xmd share the
   OTA's bias and source rows. Above them are a row of PMOS switches with the PMOS refresh, xq1 to xq3 and xmd2,
-  then the cascode row and the mirror row.
+  then the cascode row and the mirror row. xq3 sits beside xmd2, away from the strips of p and vbc.
 - A column with xcc at the bottom, xrg (10 segments of 21.5 um, running along x) and xcg at the top.
 
-Below xr and the array a channel carries a met1 bus for each net of the array and of xr to the spine. The
-capacitors and xrg on the right reach the spine in met2 across a row of fingers, where no met2 track runs.
+Below xr and the array a channel carries a met1 bus for each net of the array and of xr to the spine. On the
+right, the bottom plates of xcc and xcg and the gs end of xrg reach the spine in met2 across a row of fingers,
+where no met2 track runs. The top plates do not: p reaches xcc on its track above the pair row, and g reaches
+xcg on the track of the mirror's right gates, which the g end of xrg joins from below.
 Every port and the nets x, n, p, g, gs, y, cs_b, cv_a, cv_b, cd_a, cd_b, pc, mc, vbc and vbm are labelled on their
 spine lines, so the extracted netlist keeps those names.
 
@@ -153,7 +155,7 @@ spine lines, so the extracted netlist keeps those names.
 | devices | placement |
 |---|---|
 | mirror xmm and pass device xmp | one diffusion of W = 1 um, L = 2 um fingers: dummy, four xmm, two xmp, four xmm, dummy |
-| cascodes xmmc and xmpc | three diffusions in the same order: four xmmc, two xmpc, four xmmc, each between two dummies |
+| cascodes xmmc and xmpc | three diffusions in the same order: four xmmc, two xmpc, four xmmc, each between two dummies, with a well tie between the diffusions |
 | hold units | 6 by 4 in a ring of dummies, each unit facing its like through the centre |
 | xr | 24 equal segments between two dummy segments |
 | OTA input pair | side by side on a shared tail |
@@ -194,6 +196,60 @@ so that step appears as an error of the mirror ratio read in s2. The layout keep
 In the first layout the x bus ran beside the cv_a bus, x had 10 fF to cv_a, and n fell by 24 mV from s1 to s2.
 x now has 0.64 fF to cd_a, 0.51 fF to cv_a and 0.44 fF to cv_b, and n falls by 2.2 mV at tt.
 
+## Coupling to the output
+
+iout, mc (the mirror's source), vbm (the mirror cascode's gate, a diode node of its own) and the held gate g carry
+a quiet current or voltage, while the sensor's edges swing the switched nets, p, pc, n, gs and vbc. In the
+first layout iout ran on the spine beside cd_b, vbm beside vbc, and the cascode row's tracks of iout, mc, pc and
+n lay side by side. The extracted stage put a glitch of -2.4 uA for about 10 ns on iout at every s1 edge.
+
+The layout now keeps these nets apart:
+
+- iout and vbm have the first spine lines after vss, so that only vss tracks and the channel's landings cross
+  them. mc has the last one, so that its tracks cross no spine line of pc.
+- A vss track runs between iout, mc or vbm and any clock or switched net, x, pc or vbc.
+- In each channel the tracks are ordered so that the few runs of the pass device's cascode cross the mirror's
+  tracks, and not the reverse. mc takes the track next to the supply, iout and vbm the farthest strip tracks,
+  and the gates of pc, vbc, vbm and p the lowest gate tracks.
+- A well tie separates the pass device's cascode from the mirror's cascodes, so that no run of mc lies beside
+  a run of pc.
+- gs reaches g through xrg, so it has its spine line between vdd and ib, away from p and vbc, and a vss track
+  between its tracks and those of p, n, pc and vbc.
+- The mirror's gates right of the pass device (drawn as g_right) run on to xcg, and the left ones reach xcg over
+  the top of the block, with a vss track between that line and the pc track. No track of g lies under the pass
+  device's gates, and g has no spine line below the mirror.
+
+Each remaining coupling is a handful of crossings of about 0.05 fF each.
+
+| net | to | first layout (fF) | now (fF) | limit (fF) |
+|---|---|---|---|---|
+| iout | cd_b | 5.46 | 0.04 | 0.2 |
+| iout | pc | 2.91 | 0.15 | 0.2 |
+| iout | n | 1.90 | 0.14 | 0.2 |
+| iout | any other switched net or clock | 0.08 | 0.05 | 0.2 |
+| vbm | vbc | 9.65 | 0.24 | 0.3 |
+| vbm | p | 3.75 | 0.25 | 0.3 |
+| vbm | pc | 2.59 | 0.15 | 0.3 |
+| vbm | gs | 2.54 | 0.06 | 0.3 |
+| vbm | rf | 2.10 | 0.07 | 0.3 |
+| vbm | x | 1.28 | 0.08 | 0.3 |
+| vbm | n | 0.04 | 0.17 | 0.3 |
+| g | p | 2.02 | 0.16 | 0.3 |
+| g | pc | 0.12 | 0.09 | 0.3 |
+| g | x | 0.36 | 0.00 | 0.3 |
+| mc | pc | 4.55 | 0.43 | 0.5 |
+| mc | gs | 1.48 | 0.00 | 0.5 |
+| mc | p | 0.22 | 0.10 | 0.5 |
+
+g also lost 4.47 fF to gs, 1.40 fF to xota_vbp and 1.05 fF to xota_vbpc, since its landing no longer runs beside
+gs across the row of the folding sources. gs has 1.65 fF to p and 1.12 fF to vbc, against 7.88 fF and 2.64 fF in
+the first layout. With the refresh open, a swing of p reaches g through gs and xrg, so these matter as much as
+g's own couplings.
+
+Behind the clock generator at rest, at tt, iout now departs from its value at the end of a cycle by at most 18 nA
+over two cycles, against -2.4 uA in the first layout and 6.4 nA on the schematic. About 11 nA of it is the step
+between the phases, and the rest a peak of +18 nA for about 100 ns after each s1 edge.
+
 ## Results
 
 The bench `benches/output_stage_mirror.sp` runs three cycles of s1 and s2 with the input at vcm, which holds n
@@ -204,27 +260,24 @@ reads xr from the voltage that 250 nA into n gives, so the ratio does not depend
 | figure | value | run |
 |---|---|---|
 | DRC, KLayout deck and Magic | no violation | `signoff run signoff/output_stage.toml` |
-| LVS | 81 devices (parallel ones as one), 40 nets and 15 ports match | same run |
-| wiring (output_stage.wiring_fF) | 1030.1 fF | same run |
-| area (bounding box) | 15614 um² | same run |
+| LVS | 107 devices and 15 ports match | same run |
+| wiring (output_stage.wiring_fF) | 1109.4 fF | same run |
+| area (bounding box) | 17079 um² | same run |
 | mirror ratio in s1 | 4.0000 (tt), 3.9999 (ss_cold), 4.0001 (ff_hot) | same run, bench mirror |
-| mirror ratio in s2, row mirror_ratio 3.96 to 4.04 | 4.0078 (tt), 4.0016 (ss_cold), 4.0194 (ff_hot) | same run |
+| mirror ratio in s2, row mirror_ratio 3.96 to 4.04 | 4.0083 (tt), 4.0024 (ss_cold), 4.0199 (ff_hot) | same run |
 | mirror ratio on the schematic, s1 and s2 | 3.9999 and 4.0072 (tt), 4.0550 and 4.0562 (ss_cold), 3.9548 and 3.9742 (ff_hot) | `signoff sim signoff/output_stage.toml mirror --schematic` |
 | n in the last s1, tt | 0.342 V extracted, 0.303 V on the schematic | same benches |
-| xr at tt | 1.2081 MOhm as drawn, 1.1859 MOhm as a single 1191 um device | ngspice on the kit's model |
+| xr at tt | 1.2081 MOhm as 24 segments of 49.625 um, 1.1859 MOhm as a single 1191 um device, so xr is now 24 segments of 48.7 um in the schematic and the layout alike | ngspice on the kit's model |
 
-In s2 the ratio carries the 2.2 mV step of n and the kick that the opening refresh leaves on g, which lowers
-iout by 0.4 % at tt.
+In s2 the ratio carries the 2.2 mV step of n and the kick that the opening refresh leaves on g.
 
 ## Open points
 
-- Each segment of xr has its own heads, so the drawn resistor is 1.9 % above the schematic's single device.
-  LVS merges series segments and compares their total length, so it matches. Split into the same 24 segments of
-  48.7 um, the schematic would read 1.1860 MOhm, and `MAIN_RESISTOR` in the script would follow.
+- At each s1 edge, with the refresh open, g dips by 1.0 mV in the extracted stage and not at all on the
+  schematic, which gives the peak of +18 nA on iout. We expect the path to be gs's 1.65 fF to p, most of it
+  along the side-by-side runs of the p and gs strips of xrn and xrp, but we have not confirmed it.
 - The top-plate nets y, cv_a and cd_a carry 36 to 43 fF of wiring each, against 3 fF in the schematic's wire
   loads. With them the extracted hold settles n 39 mV above the schematic with the input at vcm.
 - The schematic's mirror, with xmm and xmp as single instances of nf = 8 and nf = 2, reads 4.055 at ss_cold and
   3.955 at ff_hot where the drawn fingers read 4.000. We have not looked for the cause.
 - The units are drawn 7.76 um wide, because the schematic's 7.756 um is off the 5 nm grid.
-- As for the core, the stability bench breaks the hold loop at the instance xota, which the flat extraction
-  does not have.

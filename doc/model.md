@@ -11,7 +11,7 @@ equation and updated on the phase edge where the block's switches open. It runs 
 | gain_stage_model | sample at falling s1, update at rising s2 | y = (Cs x + (Cs + Cd) vos + (Cf/A0 + Cf - Cd) y') / (Cf + (Cf + Cs + Cd)/A0) |
 | comparator_model | rising strb | cmp = polarity (gs - vcm - offset) > 0, held until the next strobe |
 | lowpass_model | sample at falling l1, update at rising l2 | y = (Ci (1 + 1/A0) y' + Cin x + (Cin + Cd) vos) / (Ci + Cd + (Ci + Cin + Cd)/A0) |
-| highpass_model | continuous, bleed at rising s2 after a tick | y = ((C1 + Ci) vos - C1 x - Q) / (Ci + (C1 + Ci)/A0), and a bleed removes Cr (vx - y) from Q with Cr across Ci |
+| highpass_model | continuous, bleed at rising s2 after a tick | y = ((C1 + Cb) vos - C1 x - Q) / (Cb + (C1 + Cb)/A0) with Cb = Ci + Cr, because Cr sits across Ci between ticks, and a bleed removes Cr (vx - y) from Q and leaves Cb = Ci until s2 ends |
 | output_stage_model | sample and mirror refresh at falling s1, update at rising s2 | n = n0 + g (x - vcm) + m (n' - n0), with g = (Cs/Cf)/L and m = ((Cf - Cd)/Cf)/L; iout = i0 + k gm (n - n0), taken from the n of the last update when s1 falls |
 
 `canal_model` holds the phases (each 100 ns after its clock edge, as in clock_gen), the strobe (45 ns,
@@ -25,8 +25,13 @@ with the charge amplifier core and the output stage extracted.
 - Capacitors of the filters and the hold are read from the netlist, with the wire loads between the same
   nets. These are on-chip ratios, which no corner moves. In the extracted output stage the hold's units
   are MIM devices between its labelled nets, and the extracted capacitances between the same nets count
-  as wire loads. Its parasitics to other nets are left out of the hold's gain, and its rest node N
-  comes from its block simulation, as below.
+  as wire loads.
+- The damping capacitors of the gain stage and the hold are taken from each stage's settled gain, Cs over Cd
+  with its finite-gain term, and not from the netlist. The junctions and overlaps of the switches on the
+  damping plate, and in the extracted hold its wiring, follow the output as Cd does. On the schematics they
+  added about 2 fF in the gain stage and 1 fF in the hold, which moved their gains by 0.8 % and 0.2 %. The
+  gain stage is simulated alone at the sensor clock with its input held for four cycles at vcm + 50 mV and
+  at vcm - 50 mV.
 - Each OTA's DC gain and offset come from an operating point in its stage's own configuration: the gain
   stage, low-pass and high-pass OTAs as followers, and the hold in its own loop with the pass device.
 - Whatever is set against an off-chip or absolute quantity is simulated at the corner: the C-to-V gain
@@ -34,6 +39,11 @@ with the charge amplifier core and the output stage extracted.
   V-to-I's transconductance and rest current and the mirror's ratio (output_stage into the stimulator's
   diode, its current read by a 0 V source at node N's end of the resistor's 24 segments), and the
   comparator's offset and polarity.
+- Held levels of the block simulations are read as the macro's step is read. n and the resistor's current
+  are read as their mean over the last 20 us of s1, and iout over the last 20 us of the next s2, after the
+  mirror's gate has taken them. Before the gate was held, early in s1 the hold's Cd took its charge from n
+  through the pass device and iout carried it at four times its size while the resistor did not, so an
+  average over a whole cycle read the mirror's ratio 0.6 % high.
 
 ## Bench
 

@@ -19,6 +19,13 @@ and ff_hot. Three things showed on iout that the held gate should have removed.
   over about 0.2 us, and the spike fell below the droop.
 
 What remains is a droop of g through the hold, 0.6 mV at tt and 1 mV at ff_hot over a cycle with cg at
-1 pF, which moves iout by about 6 and 11 nA. It is leakage into the held node. At tt most of it is
+1 pF, which moved iout by about 6 and 11 nA. It is leakage into the held node. At tt most of it is
 ngspice's gmin (1e-12 S across every junction): with `gmin=1e-15` g held within 0.01 mV. We kept the
 solver's default, as in every other bench, and sized cg against it.
+
+The first extraction of the drawn stage showed two more paths, both in the wiring. iout ran beside cd_b
+(5.5 fF), which swings from rail to rail at each edge, and iout fell to -1.2 uA for about 10 ns at every s1
+edge in the whole macro (step bench, tt). vbm had 9.7 fF to vbc, which undid the separate gate line. The
+routes were moved and shielded with vss tracks until iout, vbm and g had at most 0.25 fF to any switched
+net (doc/layout.md, "Coupling to the output"). In the extracted stage g still droops about three times
+faster than on the schematic, so cg went from 1 pF to 1.8 pF.
