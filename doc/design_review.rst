@@ -224,7 +224,7 @@ it matters, what was changed, and the testbench or run that now covers it.
        which the x4 mirror copies as 15 nA of mean.
      - ripple budget missed by more than 100 times
      - g is held on 1.8 pF across both edges and refreshed through a transmission gate with dummies and
-       200 kOhm while rf is high, from 4 to 5 us into s1 until s1 ends (clock_gen, an RC delay of its
+       200 kOhm while rf is high, from 3.6 to 5.1 us into s1 until s1 ends (clock_gen, an RC delay of its
        own). The mirror's cascode has its own gate line, because vbc carried the s1 edge into iout
        (doc/failures/output_stage-held-gate.md).
      - step (iout_ripple, every corner); stability (the s1 cases with the refresh closed)

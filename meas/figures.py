@@ -81,9 +81,9 @@ def one_cycle(path, first_edge=50e-6, period=100e-6):
 def ripple(spec, output, before=None, corner="tt"):
     """iout over one sensor cycle at rest, from the step bench's no-step run, and from an earlier one."""
     plt = pyplot()
-    runs = [("this run", spec / "step" / corner / "v3" / "step.txt")]
+    runs = [("mirror gate held", spec / "step" / corner / "v3" / "step.txt")]
     if before is not None:
-        runs.insert(0, ("before", Path(before)))
+        runs.insert(0, ("mirror on the pass gate", Path(before)))
     figure, panels = plt.subplots(1, len(runs), figsize=(3.2 * len(runs), 3.2), dpi=100, squeeze=False)
     for axes, (label, path) in zip(panels[0], runs):
         moments, departure = one_cycle(path)

@@ -28,6 +28,12 @@ Verilog, with its parameters from block simulations at each corner. The datashee
 
 ## Results
 
+The output stage changed after the run that the table below comes from: its mirror's gate is now held, it is
+drawn and simulated from its extraction, and iout is read at the end of s2. The CI run of 085edd2 on a clean
+clone had finished its calibration (residual 6.40 fF worst of 30 samples, wakeup 1.78 ms), stability (76.96 deg
+worst, ff_hot), startup and model benches but not its whole-macro runs when this was written, so the step and
+chain rows below are those of the earlier design.
+
 Every figure below comes from one run of `.ci/run` on a clean clone of commit fe7e80c with an empty HOME
 (2026-12-23, 28.6 minutes on 8 cores, ending SIGNOFF PASS for `canal` and for `charge_amp`), at the corners
 of the specification (tt; ss_cold: ss, 1.62 V, 0 C, resistors and capacitors high; ff_hot: ff, 1.98 V, 70 C,
@@ -113,7 +119,9 @@ plate_n is at vref before the first transfer and that transfer moves both plates
 low-pass is released and ready rises, about 1.8 ms after pd falls. The high-pass stays in reset, with the hold
 following it, until the second synchronised clk_hp tick after ready (50 ms at real clocks, 5 ms scaled), so
 iout leaves its rest only with signal. The hold is refreshed in every sensor cycle, and only the high-pass
-bleed runs on clk_hp. With cal_en low the same sequence starts at the fourth edge, with the trim at its zero
+bleed runs on clk_hp. The output mirror's gate is held on its own capacitor through both sensor edges and
+takes the hold's pass gate late in s1, so iout changes once a cycle when s1 ends and holds through the
+hold's update. Every bench reads iout at the end of s2, where the stimulator sees the held value. With cal_en low the same sequence starts at the fourth edge, with the trim at its zero
 code.
 
 Note for testbenches: pd must stay high over the first clk_s rising edge. The cosimulated logic misses a reset
@@ -139,14 +147,9 @@ that is already high at time zero and takes it at that edge instead.
 specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything failing is on the pending list.
 
-- Whole macro at typical, printing its figures: `make typical` (about 20 minutes on one core).
+- Whole macro at typical, printing its figures: `make typical` (about 20 CPU-minutes in the CI run of fe7e80c).
 - Tests of the measurement code: `make test`.
 
-Both set themselves up on a fresh machine. They make a virtual environment in `build/venv` with the
-packages of `requirements.txt` (numpy and pytest, from PyPI) and put it first on the benches' path, and
-`make typical` also builds the logic for cosimulation and the layouts. Beyond those packages they need
-python3 with its venv module, and the tools that CI checks for (ngspice, Icarus Verilog, signoff, and
-klayout's Python in `$PYTHON_EXE` for the layouts).
 - Each bench at the crossings of the specification's ranges that CI does not run (`benches/crossings.toml`):
   `make crossings`, or `make crossings BENCHES="trim startup"` for some of them. It writes `doc/crossings.md`.
 - The layouts: `make layout` writes `build/gds/charge_amp.gds` and `build/gds/output_stage.gds`, and
@@ -163,16 +166,28 @@ klayout's Python in `$PYTHON_EXE` for the layouts).
 - The whole sign-off: `make signoff`, or `.ci/run`, which installs what it uses, runs the tests, builds the
   logic for cosimulation and the layout, runs `signoff run` on each configuration and prints `signoff/pending`.
 
+`make typical` and `make test` set themselves up on a fresh machine. They make a virtual environment in `build/venv` with the
+packages of `requirements.txt` (numpy and pytest, from PyPI) and put it first on the benches' path, and
+`make typical` also builds the logic for cosimulation and the layouts. Beyond those packages they need
+python3 with its venv module, and the tools that CI checks for (ngspice, Icarus Verilog, signoff, and
+klayout's Python in `$PYTHON_EXE` for the layouts). In a clean clone of f198d2b with an empty HOME and a python3 that had neither numpy nor pytest, `make test`
+set itself up and passed (202 tests, 32 s). `make typical` set itself up and built the logic and the
+layouts, and its chain run then hit the 60-minute time-out, with the machine shared by three other
+whole-macro runs. It was not run again after the time-out was raised.
+
 ## Run time
 
 The CI run of fe7e80c took 28.6 minutes on 8 cores: 27.1 minutes for the spec check of `canal`, 1.3 minutes
-for its four faults, and 11 s for the tests, the builds and `charge_amp`. The CI run of 1a7a370, whose step
-bench reads each transistor step once for both its gain and error_pct, took 31.2 minutes and gave the same
-spec table to every printed digit. Ten whole-macro transistor runs set it: the step bench's three at each
-corner (about 12 CPU-minutes each) and the chain run, beside 33 calibration runs. The model bench runs no
-transistor step, so the low-pass fault, which reruns it at three corners, takes about a minute. Earlier CI
-runs took 59.0 (2637600) and 65.8 minutes (782d334), when the model bench made its own transistor step runs
-and the fault reran them (`doc/failures/ci-run-time.md`). ngspice keeps trtol at 1 in every deck with the
-cosimulated logic, because a looser one made the logic report time reversals. The first CI run of this
-configuration (b9425aa) lost the chain run and one step run to the kernel's memory limit, before the
-whole-macro decks saved only what they write (`doc/failures/ci-memory-whole-macro.md`).
+for its four faults, and 11 s for the tests, the builds and `charge_amp`. Ten whole-macro transistor runs set
+it: the step bench's three at each corner and the chain run, beside 33 calibration runs.
+
+The held output stage is simulated from its extraction, which has about 680 parasitic capacitors. On the
+machine of this checkout a whole-macro run of 085edd2 took about 45 CPU-minutes, against about 40 for the same
+deck with the output stage's schematic and about 12 in the CI run of fe7e80c, so that machine ran about three
+times slower than the one of that run. The CI run of 085edd2 had been going for 65 minutes, still in its
+whole-macro runs, when this was written, and its time on a machine like that of fe7e80c is not known yet. The
+chain bench's time-out was raised from 60 to 90 minutes after `make typical` timed out there with the machine
+shared by three other whole-macro runs. ngspice keeps trtol at 1 in every deck with the cosimulated logic,
+because a looser one made the logic report time reversals. Earlier CI runs took 59.0 (2637600) and 65.8
+minutes (782d334), when the model bench made its own transistor step runs and the fault reran them
+(`doc/failures/ci-run-time.md`).

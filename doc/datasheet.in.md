@@ -111,7 +111,8 @@ Every plot here comes from the folders of the CI run named under Specification, 
 ## Output
 
 The output mirror's gate is held on its own 1.8 pF capacitor through both sensor edges, where the hold's
-switched charge moves the pass gate, and it takes the pass gate again late in s1, 4 to 5 us after clk_s rises
+switched charge moves the pass gate, and it takes the pass gate again late in s1, from 3.6 to 5.1 us after s1 begins (ff_hot to ss_cold,
+clock_gen's schematic in a development deck)
 and until s1 ends. iout therefore changes once a cycle, half a cycle after the hold's update, and holds
 through the update. In power-down the refresh switch is closed, so the pass gate's pull-up also turns the
 mirror off. The plot shows iout over one sensor cycle at rest in the step bench's run without a step at tt,
@@ -123,14 +124,13 @@ bench reads iout), before the mirror's gate was held and after.
 ## Response
 
 The model below runs at the real clocks with parameters from the block simulations at each corner (extracted
-core, other blocks schematic). Its band is
-flat from 0.1 to 5 Hz, and its corners are set by Cr/Ci times the 40 Hz clock and by Cd/Ci times the 1 kHz
+core and output stage, other blocks schematic). Its band is flat from 0.1 to 5 Hz, and its corners are set by Cr/Ci times the 40 Hz clock and by Cd/Ci times the 1 kHz
 clock.
 
 ![model response](model-response.png)
 
-At scaled clocks the model and the transistors (extracted core and output stage, other blocks schematic) take the same step of
--200 fF at tt, each less a run without the step, both read at the end of s2 in every cycle.
+At scaled clocks the model and the transistors (extracted core and output stage, other blocks schematic) take
+the same step of -200 fF at tt, each less a run without the step, both read at the end of s2 in every cycle.
 
 ![model and transistors after a step](model-step.png)
 

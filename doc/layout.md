@@ -131,7 +131,7 @@ cascode bias, the sample and update switches and the power-down devices. `make l
 
 ## Floorplan
 
-The cell is 203 by 84 um (17079 um²). From left to right it holds:
+The cell's bounding box is 17463 um², about 203 by 86 um. From left to right it holds:
 
 - xr, 24 segments of res_high_po, 0.35 by 48.7 um, joined in li at alternate ends so that both ends are at the
   bottom, with a dummy segment on each side.
@@ -246,9 +246,11 @@ gs across the row of the folding sources. gs has 1.65 fF to p and 1.12 fF to vbc
 the first layout. With the refresh open, a swing of p reaches g through gs and xrg, so these matter as much as
 g's own couplings.
 
-Behind the clock generator at rest, at tt, iout now departs from its value at the end of a cycle by at most 18 nA
-over two cycles, against -2.4 uA in the first layout and 6.4 nA on the schematic. About 11 nA of it is the step
-between the phases, and the rest a peak of +18 nA for about 100 ns after each s1 edge.
+Behind the clock generator at rest (a development deck at a 0.1 us maximum step), at tt, iout departed from its
+value at the end of a cycle by at most 18 nA over two cycles with xcg at 1 pF, against -2.4 uA in the first
+layout and 6.4 nA on the schematic. About 11 nA of it was the step between the phases, most of it the droop of
+g through s2, and the rest a peak of +18 nA for about 100 ns after each s1 edge. With xcg at 1.8 pF (30 um) the
+same deck gave 13.3 nA at tt and 18.1 nA at ff_hot.
 
 ## Results
 
@@ -261,10 +263,10 @@ reads xr from the voltage that 250 nA into n gives, so the ratio does not depend
 |---|---|---|
 | DRC, KLayout deck and Magic | no violation | `signoff run signoff/output_stage.toml` |
 | LVS | 107 devices and 15 ports match | same run |
-| wiring (output_stage.wiring_fF) | 1109.4 fF | same run |
-| area (bounding box) | 17079 um² | same run |
-| mirror ratio in s1 | 4.0000 (tt), 3.9999 (ss_cold), 4.0001 (ff_hot) | same run, bench mirror |
-| mirror ratio in s2, row mirror_ratio 3.96 to 4.04 | 4.0083 (tt), 4.0024 (ss_cold), 4.0199 (ff_hot) | same run |
+| wiring (output_stage.wiring_fF) | 1118.0 fF | same run |
+| area (bounding box) | 17463 um² | same run |
+| mirror ratio in s1 | 4.0000 (tt), 4.0000 (ss_cold), 4.0001 (ff_hot) | same run, bench mirror |
+| mirror ratio in s2, row mirror_ratio 3.96 to 4.04 | 4.0151 (tt), 4.0095 (ss_cold), 4.0252 (ff_hot) | same run |
 | mirror ratio on the schematic, s1 and s2 | 3.9999 and 4.0072 (tt), 4.0550 and 4.0562 (ss_cold), 3.9548 and 3.9742 (ff_hot) | `signoff sim signoff/output_stage.toml mirror --schematic` |
 | n in the last s1, tt | 0.342 V extracted, 0.303 V on the schematic | same benches |
 | xr at tt | 1.2081 MOhm as 24 segments of 49.625 um, 1.1859 MOhm as a single 1191 um device, so xr is now 24 segments of 48.7 um in the schematic and the layout alike | ngspice on the kit's model |
