@@ -31,11 +31,11 @@ Verilog, with its parameters from block simulations at each corner. The datashee
 The output stage changed after the run that the table below comes from: its mirror's gate is now held, it is
 drawn and simulated from its extraction, and iout is read at the end of s2. The CI run of 085edd2 on a clean
 clone had finished its calibration (residual 6.40 fF worst of 30 samples, wakeup 1.78 ms), stability (76.96 deg
-worst, ff_hot), startup and model benches, and its step bench at ss_cold and ff_hot, but not its tt step runs or
-its chain run when this was written. Its step bench gave gain_untrimmed 1.921 to 1.922 nA/fF at ss_cold and
-2.892 to 2.897 at ff_hot, model_agreement 0.031 % and 0.093 %, and iout_ripple 40.95 and 83.89 nA, which
-misses its 20 nA on spikes of about 10 ns at the sensor edges and is listed in `signoff/pending`. The other step
-and chain rows below are those of the earlier design.
+worst, ff_hot), startup, model and step benches, but not its chain run when this was written. Its step bench
+gave gain_untrimmed 1.921 to 1.922 nA/fF at ss_cold, 2.33 at tt and 2.892 to 2.897 at ff_hot, model_agreement
+0.031 %, 0.081 % and 0.093 %, rest 1.026, 1.147 and 1.314 uA (the cycle means 1 nA above), and iout_ripple 40.95,
+64.37 and 83.89 nA, which misses its 20 nA on spikes of about 10 ns at the sensor edges and is listed in
+`signoff/pending`. The chain rows and the other step figures below are those of the earlier design.
 
 Every figure below comes from one run of `.ci/run` on a clean clone of commit fe7e80c with an empty HOME
 (2026-12-23, 28.6 minutes on 8 cores, ending SIGNOFF PASS for `canal` and for `charge_amp`), at the corners
