@@ -185,10 +185,10 @@ for its four faults, and 11 s for the tests, the builds and `charge_amp`. Ten wh
 it: the step bench's three at each corner and the chain run, beside 33 calibration runs.
 
 The held output stage is simulated from its extraction, which has about 680 parasitic capacitors. On the
-machine of this checkout a whole-macro run of 085edd2 took about 45 CPU-minutes, against about 40 for the same
+machine of this checkout a whole-macro run of 085edd2 took 45 to 50 CPU-minutes, against about 40 for the same
 deck with the output stage's schematic and about 12 in the CI run of fe7e80c, so that machine ran about three
-times slower than the one of that run. The CI run of 085edd2 had been going for 65 minutes, still in its
-whole-macro runs, when this was written, and its time on a machine like that of fe7e80c is not known yet. The
+times slower than the one of that run. The CI run of 085edd2 had been going for 93 minutes, its step bench
+done and its chain run still going, when this was written, and its time on a machine like that of fe7e80c is not known yet. The
 chain bench's time-out was raised from 60 to 90 minutes after `make typical` timed out there with the machine
 shared by three other whole-macro runs. ngspice keeps trtol at 1 in every deck with the cosimulated logic,
 because a looser one made the logic report time reversals. Earlier CI runs took 59.0 (2637600) and 65.8
