@@ -40,7 +40,7 @@ PD_AGAIN = [("pd_bit3", -47.2, 1020e3, 350e3), ("pd_last_trial", 151.3, 1580e3, 
 CAL_OFF_FF = [0.0, 120.0]
 
 SEEDS = list(range(1, 21))
-RESET_OUTPUTS = ["ready", "exc", "cal", "rst_lp", "rst_hp", "cr", "trim", "model_ready", "iout"]
+RESET_OUTPUTS = ["ready", "exc", "cal", "rst_lp", "rst_hp", "cr", "trim", "model_ready", "iout", "iout_refreshed"]
 
 FINISH_LINE = re.compile(r"^\S+:\d+: \$finish called at \d+ \(\w+\)$")
 

@@ -31,9 +31,10 @@ output rst_hp 1 1 ok
 output cr 0 0 ok
 output trim 001011 100000 bad
 output model_ready 0 0 ok
-output iout 1e-06 1e-06 ok
+output iout 0 0 ok
+output iout_refreshed 1e-06 1e-06 ok
 reset_summary 3 2
-benches/logic/reset_tb.sv:133: $finish called at 10001000 (1ps)
+benches/logic/reset_tb.sv:137: $finish called at 101006000 (1ps)
 """
 
 CONTROL_REGISTERS = {"step", "probe", "trim", "cal", "excite", "wait_count", "ready", "rst_lp", "decision",
@@ -96,7 +97,7 @@ def test_unknown_start_deposits_nothing():
     RESET.replace("reset_summary 3 2", "reset_summary 3 1"),
     RESET.replace("reset_summary 3 2", "reset_summary 3 two"),
     RESET.replace("reset_summary 3 2", "reset_summary 0 2"),
-    RESET.replace("output iout 1e-06 1e-06 ok\n", ""),
+    RESET.replace("output iout_refreshed 1e-06 1e-06 ok\n", ""),
     RESET.replace("output trim 001011 100000 bad", "output trim 001011 100000 maybe"),
     "",
 ])

@@ -101,8 +101,10 @@ module reset_tb #(
   end
 
   // OUTPUTS IN RESET
-  // Checked halfway through the power-on reset, well before the first clk_s edge. With pd
-  // low the high-pass is held in reset and the hold follows it, so iout sits at its rest.
+  // Checked halfway through the power-on reset, well before the first clk_s edge. The output
+  // mirror's held gate has not been refreshed yet, so the mirror is off and iout is zero. With
+  // pd low the high-pass is held in reset and the hold follows it, so iout takes its rest when
+  // s1 first ends, after the first refresh; that is checked 1 us later.
   int bad = 0;
 
   task automatic judge(input string name, input logic ok, input string value, input string expected);
@@ -125,7 +127,10 @@ module reset_tb #(
     judge("cr", dut.cr === 1'b0, $sformatf("%b", dut.cr), "0");
     judge("trim", dut.trim === 6'd32, $sformatf("%b", dut.trim), "100000");
     judge("model_ready", ready === 1'b0, $sformatf("%b", ready), "0");
-    judge("iout", $abs(iout - dut.IOUT_REST_A) <= IOUT_TOLERANCE_A, $sformatf("%0.6g", iout),
+    judge("iout", $abs(iout) <= IOUT_TOLERANCE_A, $sformatf("%0.6g", iout), "0");
+    @(negedge dut.s1);
+    #1000;
+    judge("iout_refreshed", $abs(iout - dut.IOUT_REST_A) <= IOUT_TOLERANCE_A, $sformatf("%0.6g", iout),
           $sformatf("%0.6g", dut.IOUT_REST_A));
     $display("reset_summary %0d %0d", start, bad);
     $finish;

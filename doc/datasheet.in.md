@@ -60,6 +60,10 @@ driven in antiphase during the search makes it end on the nearest code. The comp
 search, for 35 to 55 ns about 0.6 us after clk_s rises, and the logic takes each decision at the strobe's
 falling edge.
 
+iout is off (zero) in power-down. After pd falls, or after the supply comes up with pd low, it stays off
+until the output mirror's first refresh, 3.6 to 5.1 us into the first s1, and from then on it follows the
+hold, at its rest while the high-pass is in reset (see Output).
+
 Excitation is armed at the clk_s rising edge of the last decision and starts at the falling edge after it, so
 the first transfer moves both plates. Two rising edges later the low-pass is released and ready rises. The
 high-pass stays in reset, with the hold following it and iout at its rest, until the second synchronised
