@@ -42,8 +42,14 @@ SWITCHED = {"n", "p", "gs", "in", "vref", "y", "cs_b", "cv_a", "cv_b", "cd_a", "
 # cross no spine line of pc. gs reaches g through xrg while the refresh is open, so it is kept
 # from p and the pass path too, by its spine line beside vdd and by vss tracks.
 OUTPUT = {"iout", "mc", "vbm"}
+# The pass device's cascode gate vbc is a bias line with only gate capacitance on it, and p drives
+# the pass gate: a fF from the hold's switched plates to either kicks the pass current at each edge
+# and, in the extraction, doubled the solver's Newton iterations of a whole-macro run. Both get
+# shields from the clocks and from those plates.
+HOLD_PLATES = {"in", "cs_b", "y", "cv_a", "cv_b", "cd_a", "cd_b"}
 SHIELDED = [({"x"}, CLOCKS | SWITCHED | {"g"}), ({"g"}, CLOCKS | SWITCHED),
-            (OUTPUT, CLOCKS | SWITCHED | {"x", "pc", "vbc"}), ({"gs"}, {"p", "n", "pc", "vbc"})]
+            (OUTPUT, CLOCKS | SWITCHED | {"x", "pc", "vbc"}), ({"gs"}, {"p", "n", "pc", "vbc"}),
+            ({"vbc", "p"}, CLOCKS | HOLD_PLATES)]
 NEAR = {"x", "g", "mc"}
 FAR = ["vbm", "iout"]
 LOW = ["pc", "vbc", "vbm", "p"]

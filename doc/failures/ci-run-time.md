@@ -61,3 +61,32 @@ Each of the two benches simulates the model's parameters itself. The CI run of f
 took 28.6 minutes on 8 cores: 27.1 for the spec check and 1.3 for the four faults, with SIGNOFF PASS and the
 step figures that the re-reading of the 0467a2b runs had given (gain_untrimmed 1.987 to 2.962 nA/fF,
 model_agreement 1.91 to 2.5 %).
+
+## Again after the output stage was drawn
+
+Seen in the CI run of 1d0a571: 104 minutes (6235 s), of which the spec check took 6031 s. Between fe7e80c
+and it, the output stage's mirror gate was held (f198d2b) and the output stage is simulated extracted in
+every whole-macro bench (f198d2b, re-routed in 085edd2).
+
+We cut the deck of the step bench's no-step run at tt to its first 1.5 ms (wake-up, calibration and the first
+cycles after it) and ran it alone on an idle machine, one ngspice thread each, with `rusage all`:
+
+| netlist | equations | time points (rejected) | Newton iterations | analysis time |
+|---|---|---|---|---|
+| 959df84, output stage before its gate was held, schematic | 3999 | 8546 (1909) | 41 265 | 136 s |
+| 085edd2's design (unchanged since), output stage from its schematic | 4128 | 9316 (2206) | 48 415 | 153 s |
+| 085edd2's design, output stage extracted (as in CI) | 4358 | 11 913 (2924) | 92 370 | 286 s |
+| extracted, without any of its 637 parasitic capacitors | | 7399 accepted | 49 266 | 168 s |
+| extracted, with its capacitors to vdd and vss only | | 7718 accepted | 51 242 | 203 s |
+| extracted, with its coupling capacitors only | | 7900 accepted | 53 841 | 211 s |
+| extracted, without its capacitors under 0.3 fF | | 9040 accepted | 95 076 | 315 s |
+| extracted, `method=gear` | | 12 721 accepted | 108 234 | 468 s |
+
+The last four rows ran while other runs shared the machine, so their times are high; the iteration counts
+are not affected by that. The time per Newton iteration is the same in every row (about 2.5 ms); the extracted
+stage costs its run about twice as many iterations, and that needs its capacitors to ground and its
+couplings together. Which nodes make the difference was not found: counting sign changes of each node's
+successive steps over 0.45 to 0.75 ms did not single out a node of the output stage.
+
+Not fixed: the CI run time stays above the 40 minutes, and the output stage's layout is the place to look.
+The gear rule was no help.
