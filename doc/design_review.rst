@@ -10,7 +10,9 @@ read by a fresh reviewer. Rows 15 to 22 come from that review. Rows 20 and 21 we
 real-number model and the logic's reset test before they were built. Rows 23 to 28 come from a reading of the
 model and logic landing (a CI run on a clean clone of cfdd7c3, its step and calibration waveforms, and a
 profiled rerun of a step deck), and rows 26 to 28 from a fresh reviewer's reading of the revised plan. Each row gives the failing case, how much
-it matters, what was changed, and the testbench or run that now covers it.
+it matters, what was changed, and the testbench or run that now covers it. Rows 23 and 25 to 28 were run in
+the CI run of 1e3bb2b: iout_ripple (row 23) is still missed there and open, and the others are met, the
+Miller fault of row 28 caught (phase_margin 51.31 deg at tt). Row 24's CI time is still above 40 minutes.
 
 .. list-table::
    :header-rows: 1

@@ -28,63 +28,59 @@ Verilog, with its parameters from block simulations at each corner. The datashee
 
 ## Results
 
-The output stage changed after the run that the table below comes from: its mirror's gate is now held, it is
-drawn and simulated from its extraction, and iout is read at the end of s2. The CI run of 085edd2 on a clean
-clone had finished its calibration (residual 6.40 fF worst of 30 samples, wakeup 1.78 ms), stability (76.96 deg
-worst, ff_hot), startup, model and step benches, but not its chain run when this was written. Its step bench
-gave gain_untrimmed 1.921 to 1.922 nA/fF at ss_cold, 2.33 at tt and 2.892 to 2.897 at ff_hot, model_agreement
-0.031 %, 0.081 % and 0.093 %, rest 1.026, 1.147 and 1.314 uA (the cycle means 1 nA above), and iout_ripple 40.95,
-64.37 and 83.89 nA, which misses its 20 nA on spikes of about 10 ns at the sensor edges and is listed in
-`signoff/pending`. The chain rows and the other step figures below are those of the earlier design.
-
-Every figure below comes from one run of `.ci/run` on a clean clone of commit fe7e80c with an empty HOME
-(2026-12-23, 28.6 minutes on 8 cores, ending SIGNOFF PASS for `canal` and for `charge_amp`), at the corners
-of the specification (tt; ss_cold: ss, 1.62 V, 0 C, resistors and capacitors high; ff_hot: ff, 1.98 V, 70 C,
-resistors and capacitors low). The charge amplifier core is simulated from its extracted layout in every bench
-that holds it; the other blocks are schematics with estimated wire loads. signoff marks these rows "met on the
-schematic" because some blocks are schematic. Whole-chain runs use scaled clocks (clk_lp = clk_s = 10 kHz,
-clk_hp = 400 Hz).
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 1e3bb2b with an empty HOME
+(2026-12-23, 110.2 minutes on 8 cores, see Run time), at the corners of the specification (tt; ss_cold: ss,
+1.62 V, 0 C, resistors and capacitors high; ff_hot: ff, 1.98 V, 70 C, resistors and capacitors low). It ended
+SIGNOFF PASS for `charge_amp` and `output_stage` and SIGNOFF FAIL for `canal` on one row, iout_ripple, whose
+line in `signoff/pending` was then under a key that signoff does not read; every other check of `canal` passed,
+its five faults included. The key is now `canal:spec:iout_ripple`, which makes that row open; no CI run has
+confirmed it yet. The charge amplifier core and the output stage are simulated from their extracted layouts in
+every bench that holds them; the other blocks are schematics with estimated wire loads, so signoff marks the
+rows "met on the schematic". Whole-chain runs use scaled clocks (clk_lp = clk_s = 10 kHz, clk_hp = 400 Hz).
 
 | row | limit | figure | corners | bench |
 |---|---|---|---|---|
-| residual_offset | at most 25 fF | 5.78 fF worst of 30 mismatch samples (ss_cold sample 4), 0.08 fF least | tt, ss_cold, ff_hot | calibration |
-| offset_untrimmed (printed) | | -27.7 to 38.9 fF over the 30 samples | tt, ss_cold, ff_hot | calibration |
-| wakeup | at most 3 ms | 1.93 ms, from the settling of the bias current, the C-to-V and the gain-of-4 outputs | tt, ss_cold, ff_hot | calibration |
+| residual_offset | at most 25 fF | 6.40 fF worst of 30 mismatch samples (ff_hot sample 3), 0.08 fF least | tt, ss_cold, ff_hot | calibration |
+| offset_untrimmed (printed) | | -77.3 to 81.9 fF over the 30 samples | tt, ss_cold, ff_hot | calibration |
+| wakeup | at most 3 ms | 1.78 ms worst (tt), from the settling of the bias current, the C-to-V and the gain-of-4 outputs, each read as a window mean | tt, ss_cold, ff_hot | calibration |
 | trim_lsb | at most 8 fF | 7.17 fF worst (1.98 V, 70 C), read as each cycle's mean over its last 24.8 us | tt at 1.62/1.98 V, 0/70 C | trim |
 | trim_range | at least 200 fF | 211.6 fF worst (1.98 V, 0 C) | tt at 1.62/1.98 V, 0/70 C | trim |
 | trim_lsb_corners, trim_range_corners (printed) | | 8.41 fF at ss_cold, 172.2 fF at ff_hot | tt, ss_cold, ff_hot | trim |
-| active_current | at most 20 uA | 8.91 uA | tt | chain |
-| powerdown_current | at most 200 nA | 3.39 nA | ff_hot | powerdown |
-| phase_margin | at least 60 deg | 68.3 deg worst of 17 loops (output stage in s1 at 0.1 uA, ss_cold), by voltage and current injection | tt, ss_cold, ff_hot | stability |
-| bias_startup | at most 3 ms | 0.90 ms (slow supply ramp), 0.005 ms (pd release) | tt, ss_cold, ff_hot | startup |
-| gain_untrimmed | 1.875 to 3.125 nA/fF | 1.987 to 1.992 (ss_cold), 2.394 (tt), 2.954 to 2.962 (ff_hot), at -200 and +400 fF less a no-step run, iout read as its mean over the last 20 us of s1 | tt, ss_cold, ff_hot | step |
-| chain_function | 1.875 to 3.125 nA/fF | 2.393 nA/fF | tt | chain |
-| rest_current (printed) | | 1.047 uA | tt | chain |
+| active_current | at most 20 uA | 9.19 uA | tt | chain |
+| powerdown_current | at most 200 nA | 3.54 nA | ff_hot | powerdown |
+| phase_margin | at least 60 deg | 76.96 deg worst of 17 loops (output stage in s1 at 1 uA, ff_hot), by voltage and current injection | tt, ss_cold, ff_hot | stability |
+| bias_startup | at most 3 ms | 0.90 ms (slow supply ramp, ss_cold), 0.005 ms (pd release) | tt, ss_cold, ff_hot | startup |
+| gain_untrimmed | 1.875 to 3.125 nA/fF | 1.921 to 1.922 (ss_cold), 2.329 to 2.33 (tt), 2.891 to 2.895 (ff_hot), at -200 and +400 fF less a no-step run, iout read as its mean over the end of s2 | tt, ss_cold, ff_hot | step |
+| chain_function | 1.875 to 3.125 nA/fF | 2.331 nA/fF | tt | chain |
+| rest_current (printed) | | 1.147 uA | tt | chain |
 | cap_ratio | at most 200 | 180 | tt | ratios |
 | hp_corner | 0.025 to 0.05 Hz | 0.03514 to 0.03515 Hz, model at real clocks | tt, ss_cold, ff_hot | model |
 | lp_corner | 15 to 30 Hz | 21.04 Hz, read at iout with the hold, model at real clocks | tt, ss_cold, ff_hot | model |
 | band_flatness | at most 1 dB | 0.494 dB over 0.1 to 5 Hz, model at real clocks | tt, ss_cold, ff_hot | model |
-| model_agreement | at most 3 % | 2.19 % (tt), 1.91 % (ss_cold), 2.5 % (ff_hot): the model's -200 fF step against the step bench's transistor run of it, parameters simulated in the same bench | tt, ss_cold, ff_hot | step |
-| logic_bench, logic_reset | 0 | 0 failed checks over 48 cases; 0 unknown or wrong outputs from X and 20 random starts, RTL in Icarus | one run | logic |
+| model_agreement | at most 3 % | 0.053 % (tt), 0.055 % (ss_cold), 0.169 % (ff_hot): the model's -200 fF step against the step bench's transistor run of it, parameters simulated in the same bench | tt, ss_cold, ff_hot | step |
+| logic_bench, logic_reset | 0 | 0 failed checks over 48 cases; 0 unknown or wrong outputs from X and 20 random starts, iout off in reset and at rest after the first refresh, RTL in Icarus | one run | logic |
 | flow_violations, _setup_slack, _hold_slack, _derate | 0, at least 0, at least 0, at least 5 % | 0 violations, 9.158 ns, 0.0723 ns (fast corner), 5 %, routed logic | slow and fast Liberty | flow |
 | cv_gain (charge_amp) | 0.20 to 0.285 mV/fF | 0.213 (ss_cold) to 0.270 (ff_hot) mV/fF; DRC clean in KLayout and Magic, LVS matched, 624.5 fF of wiring, 8964 um2 | tt, ss_cold, ff_hot | gain, `signoff/charge_amp.toml` |
+| mirror_ratio (output_stage) | 3.96 to 4.04 | 4.0249 worst (ff_hot, gate held in s2), 4.0000 in s1; DRC clean, LVS matched (107 devices), 1133 fF of wiring, 17738 um2 | tt, ss_cold, ff_hot | mirror, `signoff/output_stage.toml` |
 
 Rows of the project's own configuration, from the same run:
 
 | row | limit | figure | corners | bench |
 |---|---|---|---|---|
-| wake_glitch | at most 20 nA | 0.58 nA, from ready (1.85 ms, iout 1.044 uA) until the step | tt | chain |
+| wake_glitch | at most 20 nA | 0.52 nA, from ready (1.85 ms, iout 1.143 uA) until the step | tt | chain |
+| iout_ripple | at most 20 nA | missed: 62.89 nA (tt), 40.56 nA (ss_cold), 83.64 nA (ff_hot), dips of tens of ns at the start of s1 and at the s1 to s2 edge; open in `signoff/pending` with four attempts | tt, ss_cold, ff_hot | step |
+| rest_cycle_mean (printed) | | 1.149 uA (tt), 1.027 (ss_cold), 1.316 (ff_hot), against held values of 1.148, 1.026 and 1.314 uA | tt, ss_cold, ff_hot | step |
 | comparator_decision, _mismatch, _high_supply | 0 | 0 decisions that differ from a 1 ns maximum-step run, at each corner, 10 samples at tt, and ss_cold at 1.98 V | tt, ss_cold, ff_hot | comparator |
 | comparator_reference, comparator_hold | 0 | 0 | tt, ss_cold, ff_hot | comparator |
-| powerdown_current_cold | at most 200 nA | 0.96 nA | ss_cold at 1.98 V | powerdown |
+| powerdown_current_cold | at most 200 nA | 1.02 nA | ss_cold at 1.98 V | powerdown |
 
-All five planted faults were caught in that run: the output stage's Miller capacitor returned to vdd
-(phase_margin 29.4 deg at ss_cold), a second unit drawn in the low-pass damping capacitor (lp_corner of the
-model, 39.34 Hz at every corner), the SAR keeping a rejected bit (logic_bench, 41 failed checks), the trim's
-reset assignment deleted (logic_reset, 20 wrong outputs), and a trim unit moved to the neighbouring bit in
-the layout script (LVS of `charge_amp`).
-The model's parameters come from block simulations in the same run, on the extracted core and the other
-blocks' schematics (`doc/model.md`), and the figures of the model rows are the model's.
+All five planted faults were caught in that run: the output stage's Miller capacitor returned to vdd, in its
+layout script and schematic alike (phase_margin 51.31 deg at tt), a second unit drawn in the low-pass damping
+capacitor (lp_corner of the model, 39.34 Hz at every corner), the SAR keeping a rejected bit (logic_bench, 41
+failed checks), the trim's reset assignment deleted (logic_reset, 20 wrong outputs), and a trim unit moved to
+the neighbouring bit in the layout script (LVS of `charge_amp`).
+The model's parameters come from block simulations in the same run, on the extracted core and output stage and
+the other blocks' schematics (`doc/model.md`), and the figures of the model rows are the model's.
 
 Each block's shortest bench was also run once at the crossings that CI does not reach (`make crossings`,
 `doc/crossings.md`, extracted core). calibration and comparator were run there after the latch-node
@@ -150,7 +146,7 @@ that is already high at time zero and takes it at that edge instead.
 specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything failing is on the pending list.
 
-- Whole macro at typical, printing its figures: `make typical` (about 20 CPU-minutes in the CI run of fe7e80c).
+- Whole macro at typical, printing its figures: `make typical` (one whole-macro run of 16.72 ms).
 - Tests of the measurement code: `make test`.
 
 - Each bench at the crossings of the specification's ranges that CI does not run (`benches/crossings.toml`):
@@ -173,24 +169,28 @@ everything failing is on the pending list.
 packages of `requirements.txt` (numpy and pytest, from PyPI) and put it first on the benches' path, and
 `make typical` also builds the logic for cosimulation and the layouts. Beyond those packages they need
 python3 with its venv module, and the tools that CI checks for (ngspice, Icarus Verilog, signoff, and
-klayout's Python in `$PYTHON_EXE` for the layouts). In a clean clone of f198d2b with an empty HOME and a python3 that had neither numpy nor pytest, `make test`
-set itself up and passed (202 tests, 32 s). `make typical` set itself up and built the logic and the
-layouts, and its chain run then hit the 60-minute time-out, with the machine shared by three other
-whole-macro runs. It was not run again after the time-out was raised.
+klayout's Python in `$PYTHON_EXE` for the layouts). Both were run in clean clones of 1e3bb2b with an empty
+HOME and, first on the path, a python3 venv without numpy or pytest. `make test` set itself up and passed (206
+tests, 26 s). `make typical` set itself up, built the logic and the layouts, and ran the chain at typical in
+74.5 minutes, sharing the machine with a CI run: gain 2.331 nA/fF, rest 1.147 uA, supply 9.192 uA, ready at
+1.85 ms, wake_glitch 0.518 nA, all four rows met.
 
 ## Run time
 
-The CI run of fe7e80c took 28.6 minutes on 8 cores: 27.1 minutes for the spec check of `canal`, 1.3 minutes
-for its four faults, and 11 s for the tests, the builds and `charge_amp`. Ten whole-macro transistor runs set
-it: the step bench's three at each corner and the chain run, beside 33 calibration runs.
+The CI run of 1e3bb2b took 110.2 minutes on 8 cores of this machine: 106.6 minutes for the spec check of
+`canal`, 3.1 minutes for its four faults (run beside it), and under a minute for the tests, the builds and the
+other two configurations. A `make typical` run shared the machine for its first 74 minutes. The 33
+calibration runs filled the cores for the first 30 minutes; the step bench's nine whole-macro runs and the
+chain run then ran side by side, with the comparator, stability and model benches beside them, and the chain
+run ended last, about 79 minutes after it started, against its 90-minute time-out. That is far above the 40 minutes that the project
+aims at, and close to CI's 120.
 
-The held output stage is simulated from its extraction, which has about 680 parasitic capacitors. On the
-machine of this checkout a whole-macro run of 085edd2 took 45 to 50 CPU-minutes, against about 40 for the same
-deck with the output stage's schematic and about 12 in the CI run of fe7e80c, so that machine ran about three
-times slower than the one of that run. The CI run of 085edd2 had been going for 93 minutes, its step bench
-done and its chain run still going, when this was written, and its time on a machine like that of fe7e80c is not known yet. The
-chain bench's time-out was raised from 60 to 90 minutes after `make typical` timed out there with the machine
-shared by three other whole-macro runs. ngspice keeps trtol at 1 in every deck with the cosimulated logic,
-because a looser one made the logic report time reversals. Earlier CI runs took 59.0 (2637600) and 65.8
-minutes (782d334), when the model bench made its own transistor step runs and the fault reran them
-(`doc/failures/ci-run-time.md`).
+Two things set it. This machine ran the same deck about 1.75 times slower than the one of the CI run of
+fe7e80c (28.6 minutes): the first 1.5 ms of the step deck of 959df84 took 136 s alone here, against about 78 s
+implied there. And the extracted output stage made every whole-macro run that holds it take about twice the
+Newton iterations of its schematic, until the shields of 1e3bb2b between the pass path and the hold's plates
+brought that back to about 1.1 times (`doc/failures/ci-run-time.md`). The CI run of 1d0a571, on the layout
+before those shields, took 104 minutes in the CI run on record for it. ngspice keeps trtol at 1 in
+every deck with the cosimulated logic, because a looser one made the logic report time reversals. Earlier CI
+runs took 59.0 (2637600) and 65.8 minutes (782d334), when the model bench made its own transistor step runs
+and the fault reran them.

@@ -131,7 +131,7 @@ cascode bias, the sample and update switches and the power-down devices. `make l
 
 ## Floorplan
 
-The cell's bounding box is 17463 um², about 203 by 86 um. From left to right it holds:
+The cell's bounding box is 17738 um², about 203 by 87 um. From left to right it holds:
 
 - xr, 24 segments of res_high_po, 0.35 by 48.7 um, joined in li at alternate ends so that both ends are at the
   bottom, with a dummy segment on each side.
@@ -246,6 +246,26 @@ gs across the row of the folding sources. gs has 1.65 fF to p and 1.12 fF to vbc
 the first layout. With the refresh open, a swing of p reaches g through gs and xrg, so these matter as much as
 g's own couplings.
 
+## Coupling to the pass path
+
+vbc, the gate of the pass device's cascode, is a bias line with only gate capacitance on it, and p drives the
+pass gate. In the layout of 085edd2 cd_b had 1.72 fF to vbc and cv_b 1.95 fF to p, on neighbouring tracks in
+the rows. Each edge of the hold's plates then kicked the pass current, and in whole-macro runs the extracted
+stage took about twice the Newton iterations of its schematic (`doc/failures/ci-run-time.md`). Taking out the
+couplings between the hold's nets and the pass path and mirror, in a copy of the extracted netlist, brought the
+iterations back to the schematic's; taking out those of the rf and rfb lines, or those of n to p and pc, did
+not. A vss track now runs between vbc or p and any clock or hold plate (in, cs_b, y, cv_a, cv_b, cd_a, cd_b).
+
+| net | to | 085edd2 (fF) | now (fF) |
+|---|---|---|---|
+| p | cv_b | 1.95 | 0.20 |
+| vbc | cd_b | 1.72 | 0.24 |
+| p | cd_b | 0.094 | 0.060 |
+
+The first 1.5 ms of the step bench's no-step deck at tt (wake-up, calibration and the first cycles) took 53 786
+Newton iterations and 7856 time points with this layout, against 92 370 and 8989 with that of 085edd2 and
+48 415 and 7110 with the stage's schematic, in single runs of ngspice.
+
 Behind the clock generator at rest (a development deck at a 0.1 us maximum step), at tt, iout departed from its
 value at the end of a cycle by at most 18 nA over two cycles with xcg at 1 pF, against -2.4 uA in the first
 layout and 6.4 nA on the schematic. About 11 nA of it was the step between the phases, most of it the droop of
@@ -261,14 +281,14 @@ reads xr from the voltage that 250 nA into n gives, so the ratio does not depend
 
 | figure | value | run |
 |---|---|---|
-| DRC, KLayout deck and Magic | no violation | `signoff run signoff/output_stage.toml` |
+| DRC, KLayout deck and Magic | no violation | `signoff run signoff/output_stage.toml` on 1e3bb2b |
 | LVS | 107 devices and 15 ports match | same run |
-| wiring (output_stage.wiring_fF) | 1118.0 fF | same run |
-| area (bounding box) | 17463 um² | same run |
-| mirror ratio in s1 | 4.0000 (tt), 4.0000 (ss_cold), 4.0001 (ff_hot) | same run, bench mirror |
-| mirror ratio in s2, row mirror_ratio 3.96 to 4.04 | 4.0151 (tt), 4.0095 (ss_cold), 4.0252 (ff_hot) | same run |
+| wiring (output_stage.wiring_fF) | 1133.2 fF | same run |
+| area (bounding box) | 17738 um² | same run |
+| mirror ratio in s1 | 4.0000 (tt), 3.9999 (ss_cold), 4.0001 (ff_hot) | same run, bench mirror |
+| mirror ratio in s2, row mirror_ratio 3.96 to 4.04 | 4.0149 (tt), 4.0092 (ss_cold), 4.0249 (ff_hot) | same run |
 | mirror ratio on the schematic, s1 and s2 | 3.9999 and 4.0072 (tt), 4.0550 and 4.0562 (ss_cold), 3.9548 and 3.9742 (ff_hot) | `signoff sim signoff/output_stage.toml mirror --schematic` |
-| n in the last s1, tt | 0.342 V extracted, 0.303 V on the schematic | same benches |
+| n in the last s1, tt | 0.343 V extracted, 0.303 V on the schematic | same benches |
 | xr at tt | 1.2081 MOhm as 24 segments of 49.625 um, 1.1859 MOhm as a single 1191 um device, so xr is now 24 segments of 48.7 um in the schematic and the layout alike | ngspice on the kit's model |
 
 In s2 the ratio carries the 2.2 mV step of n and the kick that the opening refresh leaves on g.

@@ -90,3 +90,9 @@ successive steps over 0.45 to 0.75 ms did not single out a node of the output st
 
 Not fixed: the CI run time stays above the 40 minutes, and the output stage's layout is the place to look.
 The gear rule was no help.
+
+The CI run of 1e3bb2b, with the shields, took 110.2 minutes on this machine (the spec check 106.6), with a
+`make typical` run beside it for its first 74 minutes. This machine runs the old deck about 1.75 times slower
+than the one of fe7e80c (136 s for the first 1.5 ms of 959df84's deck, against about 78 s implied by the 12.4
+minutes there), and the 33 calibration runs, which hold no output stage, took the first 30 minutes. The run
+time is still open.
