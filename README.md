@@ -33,8 +33,9 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 1e
 1.62 V, 0 C, resistors and capacitors high; ff_hot: ff, 1.98 V, 70 C, resistors and capacitors low). It ended
 SIGNOFF PASS for `charge_amp` and `output_stage` and SIGNOFF FAIL for `canal` on one row, iout_ripple, whose
 line in `signoff/pending` was then under a key that signoff does not read; every other check of `canal` passed,
-its five faults included. The key is now `canal:spec:iout_ripple`, which makes that row open; no CI run has
-confirmed it yet. The charge amplifier core and the output stage are simulated from their extracted layouts in
+its five faults included. The key is now `canal:spec:iout_ripple`. A later `signoff run signoff/canal.toml --only =spec
+--items=iout_ripple` on 417dd2c gave the same three figures and marked the row open; no full CI run has
+followed. The charge amplifier core and the output stage are simulated from their extracted layouts in
 every bench that holds them; the other blocks are schematics with estimated wire loads, so signoff marks the
 rows "met on the schematic". Whole-chain runs use scaled clocks (clk_lp = clk_s = 10 kHz, clk_hp = 400 Hz).
 
