@@ -187,8 +187,9 @@ run ended last, about 79 minutes after it started, against its 90-minute time-ou
 aims at, and close to CI's 120.
 
 Two things set it. This machine ran the same deck about 1.75 times slower than the one of the CI run of
-fe7e80c (28.6 minutes): the first 1.5 ms of the step deck of 959df84 took 136 s alone here, against about 78 s
-implied there. And the extracted output stage made every whole-macro run that holds it take about twice the
+fe7e80c (28.6 minutes), by an estimate: the first 1.5 ms of the step deck of 959df84 took 136 s alone here, against about 78 s
+if the 12.4 minutes of a whole run there had been spread evenly over its 14.22 ms; the wake-up's denser
+time points make this a rough figure. And the extracted output stage made every whole-macro run that holds it take about twice the
 Newton iterations of its schematic, until the shields of 1e3bb2b between the pass path and the hold's plates
 brought that back to about 1.1 times (`doc/failures/ci-run-time.md`). The CI run of 1d0a571, on the layout
 before those shields, took 104 minutes in the CI run on record for it. ngspice keeps trtol at 1 in

@@ -128,7 +128,8 @@ bench reads iout), before the mirror's gate was held and after.
 iout_ripple is not met. In the step bench on the extracted output stage, iout stays within a few nA of its
 held value through the cycle except for dips of tens of ns at the start of s1 and at the s1 to s2 edge:
 -62.9 nA at tt, -40.6 nA at ss_cold and -83.6 nA at ff_hot, against 20 nA. Integrated over the microsecond
-after each edge of the last cycle, the departure from the held value carries 0.4 to 3.2 fC, against about
+after each edge of the last cycle (the same runs' waveforms, integrated once outside the benches), the
+departure from the held value carries 0.4 to 3.2 fC, against about
 100 pC that iout carries over a sensor cycle at rest. The row stays on the list of open items, with its
 attempts.
 
