@@ -7,12 +7,21 @@ PYTHON ?= $(VENV)/bin/python3
 
 build: rtl layout
 
-# RTL FOR COSIMULATION
-rtl: $(BUILD)/rtl/control.vvp
+# CONTROL LOGIC FOR THE TRANSISTOR BENCHES
+# The RTL is synthesised into ngspice's own XSPICE gates. Unlike d_cosim, they can abandon a
+# rejected time step, so the whole-macro decks may loosen the time-step control.
+rtl: $(BUILD)/rtl/control_gates.spice
 
-$(BUILD)/rtl/control.vvp: rtl/control.sv Makefile
+GATES := synth -top control -flatten; \
+  dfflegalize -cell $$_DFF_PP0_ 01 -cell $$_DFF_PP1_ 01 -cell $$_DFF_NP0_ 01 -cell $$_DFF_NP1_ 01; \
+  abc -g AND,NAND,OR,NOR,XOR,XNOR; opt_clean
+
+$(BUILD)/rtl/control.json: rtl/control.sv Makefile
 	mkdir -p $(@D)
-	iverilog -g2012 -Wall -o $@ $<
+	TMPDIR=/tmp yosys -q -l $(@D)/yosys.log -p 'read_slang $<; $(GATES); write_json $@'
+
+$(BUILD)/rtl/control_gates.spice: $(BUILD)/rtl/control.json rtl/xspice.py
+	python3 rtl/xspice.py $< $@
 
 # LAYOUT
 # A drawn block is checked against its schematic without the wire loads that stand in for its layout

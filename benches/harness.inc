@@ -1,7 +1,6 @@
 * Reference, clocks, pins and sensor around the canal macro, fed from node vdd. The deck sets
 * fs, flp, fhp, tpd, tpdoff, calen, c0, dc0, tstep and dstep.
-* pd must stay high over the first clk_s rising edge (50 us): the cosimulated logic misses a
-* reset that is already high at time zero and takes it at that edge instead.
+* pd is high from time zero until tpd, as at power-up.
 
 * REFERENCE
 * vref comes from the system's reference buffer, taken here as 2 kOhm with 20 pF of decoupling.

@@ -32,7 +32,7 @@ xclk clk_s clk_lp clk_hp pd cal_en ready
 + d_ready d_exc d_cal d_rst_lp d_rst_hp d_cr d_t0 d_t1 d_t2 d_t3 d_t4 d_t5
 + vdd vss clock_gen
 
-* CONTROL (cosimulated)
+* CONTROL
 xctl ctl_clk ctl_rst ctl_cal_en ctl_clk_hp cmp strb d_ready d_exc d_cal d_rst_lp d_rst_hp d_cr
 + d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 control
 

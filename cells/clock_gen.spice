@@ -37,9 +37,7 @@ xcs10 cst2p vss vss vdd vdd cst2e sky130_fd_sc_hd__inv_1
 xcs3 cstd pdn d_cal cst2e vss vss vdd vdd strbn sky130_fd_sc_hd__nand4_1
 xcs7 strbn vss vss vdd vdd strb sky130_fd_sc_hd__inv_2
 
-* The logic clock keeps running in power-down. Its flops are then reset on the
-* first edge even where ctl_rst was already high when the simulation started,
-* which the cosimulation would otherwise miss.
+* The logic clock keeps running in power-down.
 xcs4 clk_s vss vss vdd vdd ckn sky130_fd_sc_hd__inv_1
 xcs5 ckn vss vss vdd vdd ctl_clk sky130_fd_sc_hd__inv_1
 

@@ -16,6 +16,7 @@ HELD_CAP = 30.0             # xcg side
 # OTHER DEVICES
 SWITCH = (0.42, 0.15)
 COMPENSATION = 21.2         # xcc side
+FILTER_CAP = 15.8           # xcio side
 OTA_SIZES = {"win": 1, "lin": 16, "ktail": 2, "ksrc": 2}
 OTA_PORTS = {"out": "p", "inp": "x", "inn": "vcm"}
 
@@ -50,6 +51,10 @@ HOLD_PLATES = {"in", "cs_b", "y", "cv_a", "cv_b", "cd_a", "cd_b"}
 SHIELDED = [({"x"}, CLOCKS | SWITCHED | {"g"}), ({"g"}, CLOCKS | SWITCHED),
             (OUTPUT, CLOCKS | SWITCHED | {"x", "pc", "vbc"}), ({"gs"}, {"p", "n", "pc", "vbc"}),
             ({"vbc", "p"}, CLOCKS | HOLD_PLATES)]
+# The channel's buses land on the spine through met2 that crosses every spine line left of its
+# target. iout's line therefore stops at its lowest track, where its pin is, and not at the pins'
+# edge below the channel: the hold's plates crossing it kicked iout at each s1 edge.
+RAISED = {"iout"}
 NEAR = {"x", "g", "mc"}
 FAR = ["vbm", "iout"]
 LOW = ["pc", "vbc", "vbm", "p"]
@@ -340,6 +345,22 @@ def main(path):
     draw.box("met2", stack - 0.14, gate_track, stack + 0.14, top_line + 0.13)
     reach["g"] = (reach["g"][0], top_line)
 
+    # OUTPUT FILTER CAPACITOR
+    # xcio fills the corner above the array, left of the spine. Its plates land on the lines of
+    # iout and vss, the first two, so that neither landing crosses another net's line. They land
+    # at the heights of the top two rows, where the channels' tracks of vss do not reach.
+    co = plate(draw, grid(spine_x - 3.0 - FILTER_CAP), grid(block_top - FILTER_CAP - 1.0), FILTER_CAP, "r", "r")
+    top_y, bottom_y = level(bands, 8), level(bands, 7)
+    assert co[1] + 0.6 < bottom_y < top_y < co[3] - 0.6
+    stack = grid(co[2] + 0.45 + 1.3 + 0.25)
+    draw.box("met4", co[2] - 0.405, top_y - 0.165, stack + 0.25, top_y + 0.165)
+    via_stack(draw, stack, top_y, "met2", "met4")
+    land(draw, spine, reach, "iout", stack, top_y)
+    for k in range(3):
+        draw.square("via2", co[2] + 0.26, bottom_y - 0.4 + 0.4 * k, 0.2)
+    draw.box("met2", co[2] + 0.075, bottom_y - 0.585, co[2] + 0.445, bottom_y + 0.585)
+    land(draw, spine, reach, "vss", co[2] + 0.26, bottom_y)
+
     # gate resistor, its segments along x with both ends on the left
     segments, length = GATE_RESISTOR
     gate_y = grid(level(bands, 4) + SEGMENT_WIDTH / 2 + 0.6)
@@ -360,10 +381,10 @@ def main(path):
     # SPINE LINES AND LABELS
     for net in SPINE:
         if net in reach:
-            low = port_y if net in PORTS else reach[net][0]
+            low = port_y if net in PORTS and net not in RAISED else reach[net][0]
             spine_line(draw, spine[net], low, reach[net][1])
     for net in PORTS + LABELLED:
-        low = port_y if net in PORTS else reach[net][0]
+        low = port_y if net in PORTS and net not in RAISED else reach[net][0]
         draw.label("met1", net, spine[net], low)
     draw.write(Path(path))
 

@@ -94,7 +94,7 @@ def main(argv=None):
     root.mkdir(parents=True, exist_ok=True)
 
     # The transistor runs take longest, so they start first; the model runs beside them.
-    settings = [f"dstep={step_ff:g}f" for _, step_ff in TRANSISTOR_STEPS] + ["tstep=1"]
+    settings = [f"dstep={step_ff:g}f" for _, step_ff in TRANSISTOR_STEPS] + ["tstep=1,fine=1"]
     with open(root / "transistors.log", "w") as log:
         transistors = subprocess.Popen([sys.executable, "-m", "meas.variants", options.deck, *settings,
                                         "--folder", str(root)], stdout=log, stderr=subprocess.STDOUT)
