@@ -352,10 +352,10 @@ def main(path):
     co = plate(draw, grid(spine_x - 3.0 - FILTER_CAP), grid(block_top - FILTER_CAP - 1.0), FILTER_CAP, "r", "r")
     top_y, bottom_y = level(bands, 8), level(bands, 7)
     assert co[1] + 0.6 < bottom_y < top_y < co[3] - 0.6
-    stack = grid(co[2] + 0.45 + 1.3 + 0.25)
-    draw.box("met4", co[2] - 0.405, top_y - 0.165, stack + 0.25, top_y + 0.165)
-    via_stack(draw, stack, top_y, "met2", "met4")
-    land(draw, spine, reach, "iout", stack, top_y)
+    filter_stack = grid(co[2] + 0.45 + 1.3 + 0.25)
+    draw.box("met4", co[2] - 0.405, top_y - 0.165, filter_stack + 0.25, top_y + 0.165)
+    via_stack(draw, filter_stack, top_y, "met2", "met4")
+    land(draw, spine, reach, "iout", filter_stack, top_y)
     for k in range(3):
         draw.square("via2", co[2] + 0.26, bottom_y - 0.4 + 0.4 * k, 0.2)
     draw.box("met2", co[2] + 0.075, bottom_y - 0.585, co[2] + 0.445, bottom_y + 0.585)

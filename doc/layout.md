@@ -143,6 +143,8 @@ The cell's bounding box is 17738 um², about 203 by 87 um. From left to right it
   then the cascode row and the mirror row. xq3 sits beside xmd2, away from the strips of p and vbc.
 - A column with xcc at the bottom, xrg (10 segments of 21.5 um, running along x) and xcg at the top.
 
+xcio, the 0.5 pF filter on iout, is a 15.8 um plate in the empty corner above the array, left of the spine.
+
 Below xr and the array a channel carries a met1 bus for each net of the array and of xr to the spine. On the
 right, the bottom plates of xcc and xcg and the gs end of xrg reach the spine in met2 across a row of fingers,
 where no met2 track runs. The top plates do not: p reaches xcc on its track above the pair row, and g reaches
@@ -205,8 +207,10 @@ n lay side by side. The extracted stage put a glitch of -2.4 uA for about 10 ns 
 
 The layout now keeps these nets apart:
 
-- iout and vbm have the first spine lines after vss, so that only vss tracks and the channel's landings cross
-  them. mc has the last one, so that its tracks cross no spine line of pc.
+- iout and vbm have the first spine lines after vss, so that only vss tracks cross them. vbm's line starts at
+  its lowest track, and so does iout's, which has its pin there and not at the pins' edge below the channel:
+  the channel's landings cross every spine line that reaches down to them. mc has the last line, so that its
+  tracks cross no spine line of pc.
 - A vss track runs between iout, mc or vbm and any clock or switched net, x, pc or vbc.
 - In each channel the tracks are ordered so that the few runs of the pass device's cascode cross the mirror's
   tracks, and not the reverse. mc takes the track next to the supply, iout and vbm the farthest strip tracks,
@@ -223,7 +227,7 @@ Each remaining coupling is a handful of crossings of about 0.05 fF each.
 
 | net | to | first layout (fF) | now (fF) | limit (fF) |
 |---|---|---|---|---|
-| iout | cd_b | 5.46 | 0.04 | 0.2 |
+| iout | cd_b | 5.46 | 0.00 | 0.2 |
 | iout | pc | 2.91 | 0.15 | 0.2 |
 | iout | n | 1.90 | 0.14 | 0.2 |
 | iout | any other switched net or clock | 0.08 | 0.05 | 0.2 |

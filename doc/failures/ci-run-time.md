@@ -96,3 +96,40 @@ The CI run of 1e3bb2b, with the shields, took 110.2 minutes on this machine (the
 than the one of fe7e80c (136 s for the first 1.5 ms of 959df84's deck, against about 78 s implied by the 12.4
 minutes there), and the 33 calibration runs, which hold no output stage, took the first 30 minutes. The run
 time is still open.
+
+## The logic as XSPICE gates, and trtol 7 where no comparator decides
+
+On this machine the first 1.5 ms of the step deck at tt (design of 28be9ae, logic in d_cosim) took 10 431 time
+points, 53 786 Newton iterations and 102 s at ngspice's trtol of 1 for XSPICE decks, 5218, 28 145 and 56 s with
+`.option xtrtol=3`, and 3493, 18 221 and 32 s with `xtrtol=7`, in single runs. Whole runs at `xtrtol=7` printed
+time reversals from the Icarus shim in every deck: 3 in the -200 fF step, 2 in the no-step run, 5 in the chain
+and 6 in calibration sample 1 at tt, each within 15 ns after a clk_s edge where the logic's outputs change
+(the SAR's trials, the high-pass ticks). In that calibration run the SAR ended 101.3 fF off, against a residual of
+1.708 fF at trtol 1, so the reversals corrupt the logic and are not a harmless message. A d_cosim output delay of
+20 ns did not remove them (2 each in the step and chain runs).
+
+Cause: d_cosim advances the Icarus simulation when ngspice hands it a time point, and cannot go back when that
+point is then given up; its source says so. ngspice's own XSPICE digital models keep their state per accepted
+point and can.
+
+Fix: `make rtl` synthesises `rtl/control.sv` with Yosys into generic gates and flip-flops, and `rtl/xspice.py`
+writes them as an XSPICE subcircuit (`build/rtl/control_gates.spice`) that `cells/control.spice` instances
+between the same bridges. At trtol 1 it gives what d_cosim gave. Calibration sample 1 at tt: residual 1.704 fF,
+wake-up 1.779 ms, untrimmed 21.74 fF (d_cosim 1.708, 1.779 and 21.7). The chain at tt: gain 2.332 nA/fF, rest
+1.147 uA, supply 9.189 uA, ready at 1.85 ms, iout at ready 1.144 uA and wake_glitch 0.356 nA (1e3bb2b's CI
+run: 2.331, 1.147, 9.192, 1.85, 1.143 and 0.518). None of these runs printed a reversal or a warning.
+
+The looser trtol is not safe everywhere, though. With the gates, calibration sample 1 gave a residual of 0.70 fF
+and a wake-up of 1.479 ms at `xtrtol=7`, and at `xtrtol=3` the SAR ended 93.9 fF off: the comparator's
+regeneration decides within a few solver steps, and a coarse step there can flip a trial. At reltol 1e-4 it gave
+1.734 fF and 1.779 ms at trtol 1 and 1.728 fF and 1.779 ms at `xtrtol=7`, so trtol 1 at reltol 1e-3 is the
+accurate one. The calibration and chain decks, where the comparator decides, therefore keep trtol 1.
+
+The step runs have no calibration, so no comparator decides in them, and their figures are held readings.
+`benches/step.sp` sets `xtrtol=7`, and its no-step run (`fine=1`) sets it back to 1, because the ripple of iout
+needs every edge resolved: over the 1.5 ms cut the no-step run read 65.0 nA of ripple at trtol 1, 63.4 nA with
+the gear rule and 63.1 nA at a 20 ns maximum step, but 14.5 nA at `xtrtol=7`, which stepped over a 4 ns dip
+(`doc/failures/iout-edge-kick.md`). `signoff sim signoff/canal.toml step --corner tt` with the gates then gave
+gain_untrimmed 2.326 and 2.327 nA/fF (2.329 and 2.33 in 1e3bb2b's CI run), error_pct 0.184 % and iout_ripple
+62.79 nA (62.89), before the output filter of `doc/failures/iout-edge-kick.md`. The step runs at `xtrtol=7` took
+4.4 to 5.5 minutes each with other runs on the machine, and the no-step run about 14.
