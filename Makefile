@@ -86,8 +86,9 @@ crossings: rtl layout $(VENV)/installed
 RUN ?= a signoff run of this checkout
 SIGNOFF_RUNS ?= $(BUILD)/signoff
 BEFORE ?=
+BEFORE_LABEL ?= before
 datasheet: $(VENV)/plots
-	$(PYTHON) -m meas.figures $(SIGNOFF_RUNS)/canal/spec $(if $(BEFORE),--before $(BEFORE))
+	$(PYTHON) -m meas.figures $(SIGNOFF_RUNS)/canal/spec $(if $(BEFORE),--before $(BEFORE) --before-label "$(BEFORE_LABEL)")
 	$(PYTHON) -m meas.datasheet doc/datasheet.in.md doc/datasheet.md --run "$(RUN)" \
 	  --table signoff/canal.toml:$(SIGNOFF_RUNS)/canal/spec/table.md \
 	  --table signoff/charge_amp.toml:$(SIGNOFF_RUNS)/charge_amp/spec/table.md \

@@ -78,12 +78,12 @@ def one_cycle(path, first_edge=50e-6, period=100e-6):
     return (time[inside] - start) * 1e6, (iout[inside] - value) * 1e9
 
 
-def ripple(spec, output, before=None, corner="tt"):
+def ripple(spec, output, before=None, corner="tt", labels=("before", "as built")):
     """iout over one sensor cycle at rest, from the step bench's no-step run, and from an earlier one."""
     plt = pyplot()
-    runs = [("mirror gate held", spec / "step" / corner / "v3" / "step.txt")]
+    runs = [(labels[1], spec / "step" / corner / "v3" / "step.txt")]
     if before is not None:
-        runs.insert(0, ("mirror on the pass gate", Path(before)))
+        runs.insert(0, (labels[0], Path(before)))
     figure, panels = plt.subplots(1, len(runs), figsize=(3.2 * len(runs), 3.2), dpi=100, squeeze=False)
     for axes, (label, path) in zip(panels[0], runs):
         moments, departure = one_cycle(path)
@@ -118,12 +118,13 @@ def main(argv=None):
     parser.add_argument("spec", help="the run's spec folder, build/signoff/canal/spec")
     parser.add_argument("--folder", default="doc")
     parser.add_argument("--before", help="the no-step run (step.txt) of an earlier step bench, for the ripple plot")
+    parser.add_argument("--before-label", default="before", help="title of the earlier run's panel")
     options = parser.parse_args(argv)
     spec, folder = Path(options.spec), Path(options.folder)
     response(spec, folder / "model-response.png")
     step(spec, folder / "model-step.png")
     trim(spec, folder / "trim.png")
-    ripple(spec, folder / "iout-ripple.png", options.before)
+    ripple(spec, folder / "iout-ripple.png", options.before, labels=(options.before_label, "as built"))
 
 
 if __name__ == "__main__":

@@ -6,8 +6,8 @@ sensor imbalance. The canal's band (35 mHz to 21 Hz at real clocks) comes from s
 a capacitor ratio times its own clock, so the corners do not move with process. A 6-bit SAR trims the front
 end's offset at every wake-up. Every circuit is a hand-written ngspice netlist on the kit's nfet_01v8,
 pfet_01v8, cap_mim_m3_1 and res_high_po (the clock generator also uses sky130_fd_sc_hd cells), and the control
-logic is SystemVerilog, cosimulated in ngspice through d_cosim and Icarus Verilog, and taken through the kit's
-stock OpenROAD flow. A real-number SystemVerilog model of every block runs around the same logic in Icarus
+logic is SystemVerilog, simulated in ngspice as XSPICE gates that Yosys synthesises from it, and taken
+through the kit's stock OpenROAD flow. A real-number SystemVerilog model of every block runs around the same logic in Icarus
 Verilog, with its parameters from block simulations at each corner. The datasheet is `doc/datasheet.md`.
 
 ```
@@ -28,21 +28,18 @@ Verilog, with its parameters from block simulations at each corner. The datashee
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 1e3bb2b with an empty HOME
-(2026-12-23, 110.2 minutes on 8 cores, see Run time), at the corners of the specification (tt; ss_cold: ss,
+Every figure below comes from one run of `.ci/run` on a clean clone of commit f946179 with an empty HOME
+(2026-12-23, 35.6 minutes on 8 cores, see Run time), at the corners of the specification (tt; ss_cold: ss,
 1.62 V, 0 C, resistors and capacitors high; ff_hot: ff, 1.98 V, 70 C, resistors and capacitors low). It ended
-SIGNOFF PASS for `charge_amp` and `output_stage` and SIGNOFF FAIL for `canal` on one row, iout_ripple, whose
-line in `signoff/pending` was then under a key that signoff does not read; every other check of `canal` passed,
-its five faults included. The key is now `canal:spec:iout_ripple`. A later `signoff run signoff/canal.toml --only =spec
---items=iout_ripple` on 417dd2c gave the same three figures and marked the row open; no full CI run has
-followed. The charge amplifier core and the output stage are simulated from their extracted layouts in
-every bench that holds them; the other blocks are schematics with estimated wire loads, so signoff marks the
-rows "met on the schematic". Whole-chain runs use scaled clocks (clk_lp = clk_s = 10 kHz, clk_hp = 400 Hz).
+SIGNOFF PASS for `canal`, `charge_amp` and `output_stage`, with every row met and all five faults caught. The
+charge amplifier core and the output stage are simulated from their extracted layouts in every bench that
+holds them, and the control logic as XSPICE gates synthesised from its RTL; the other blocks are schematics
+with estimated wire loads, so signoff marks the rows "met on the schematic". Whole-chain runs use scaled clocks (clk_lp = clk_s = 10 kHz, clk_hp = 400 Hz).
 
 | row | limit | figure | corners | bench |
 |---|---|---|---|---|
-| residual_offset | at most 25 fF | 6.40 fF worst of 30 mismatch samples (ff_hot sample 3), 0.08 fF least | tt, ss_cold, ff_hot | calibration |
-| offset_untrimmed (printed) | | -77.3 to 81.9 fF over the 30 samples | tt, ss_cold, ff_hot | calibration |
+| residual_offset | at most 25 fF | 6.40 fF worst of 30 mismatch samples (ff_hot sample 3), 0.11 fF least | tt, ss_cold, ff_hot | calibration |
+| offset_untrimmed (printed) | | -77.3 to 82.0 fF over the 30 samples | tt, ss_cold, ff_hot | calibration |
 | wakeup | at most 3 ms | 1.78 ms worst (tt), from the settling of the bias current, the C-to-V and the gain-of-4 outputs, each read as a window mean | tt, ss_cold, ff_hot | calibration |
 | trim_lsb | at most 8 fF | 7.17 fF worst (1.98 V, 70 C), read as each cycle's mean over its last 24.8 us | tt at 1.62/1.98 V, 0/70 C | trim |
 | trim_range | at least 200 fF | 211.6 fF worst (1.98 V, 0 C) | tt at 1.62/1.98 V, 0/70 C | trim |
@@ -51,26 +48,26 @@ rows "met on the schematic". Whole-chain runs use scaled clocks (clk_lp = clk_s 
 | powerdown_current | at most 200 nA | 3.54 nA | ff_hot | powerdown |
 | phase_margin | at least 60 deg | 76.96 deg worst of 17 loops (output stage in s1 at 1 uA, ff_hot), by voltage and current injection | tt, ss_cold, ff_hot | stability |
 | bias_startup | at most 3 ms | 0.90 ms (slow supply ramp, ss_cold), 0.005 ms (pd release) | tt, ss_cold, ff_hot | startup |
-| gain_untrimmed | 1.875 to 3.125 nA/fF | 1.921 to 1.922 (ss_cold), 2.329 to 2.33 (tt), 2.891 to 2.895 (ff_hot), at -200 and +400 fF less a no-step run, iout read as its mean over the end of s2 | tt, ss_cold, ff_hot | step |
+| gain_untrimmed | 1.875 to 3.125 nA/fF | 1.916 to 1.918 (ss_cold), 2.326 to 2.327 (tt), 2.890 to 2.893 (ff_hot), at -200 and +400 fF less a no-step run, iout read as its mean over the end of s2 | tt, ss_cold, ff_hot | step |
 | chain_function | 1.875 to 3.125 nA/fF | 2.331 nA/fF | tt | chain |
 | rest_current (printed) | | 1.147 uA | tt | chain |
 | cap_ratio | at most 200 | 180 | tt | ratios |
 | hp_corner | 0.025 to 0.05 Hz | 0.03514 to 0.03515 Hz, model at real clocks | tt, ss_cold, ff_hot | model |
 | lp_corner | 15 to 30 Hz | 21.04 Hz, read at iout with the hold, model at real clocks | tt, ss_cold, ff_hot | model |
 | band_flatness | at most 1 dB | 0.494 dB over 0.1 to 5 Hz, model at real clocks | tt, ss_cold, ff_hot | model |
-| model_agreement | at most 3 % | 0.053 % (tt), 0.055 % (ss_cold), 0.169 % (ff_hot): the model's -200 fF step against the step bench's transistor run of it, parameters simulated in the same bench | tt, ss_cold, ff_hot | step |
+| model_agreement | at most 3 % | 0.204 % (tt), 0.318 % (ss_cold), 0.111 % (ff_hot): the model's -200 fF step against the step bench's transistor run of it, parameters simulated in the same bench | tt, ss_cold, ff_hot | step |
 | logic_bench, logic_reset | 0 | 0 failed checks over 48 cases; 0 unknown or wrong outputs from X and 20 random starts, iout off in reset and at rest after the first refresh, RTL in Icarus | one run | logic |
 | flow_violations, _setup_slack, _hold_slack, _derate | 0, at least 0, at least 0, at least 5 % | 0 violations, 9.158 ns, 0.0723 ns (fast corner), 5 %, routed logic | slow and fast Liberty | flow |
 | cv_gain (charge_amp) | 0.20 to 0.285 mV/fF | 0.213 (ss_cold) to 0.270 (ff_hot) mV/fF; DRC clean in KLayout and Magic, LVS matched, 624.5 fF of wiring, 8964 um2 | tt, ss_cold, ff_hot | gain, `signoff/charge_amp.toml` |
-| mirror_ratio (output_stage) | 3.96 to 4.04 | 4.0249 worst (ff_hot, gate held in s2), 4.0000 in s1; DRC clean, LVS matched (107 devices), 1133 fF of wiring, 17738 um2 | tt, ss_cold, ff_hot | mirror, `signoff/output_stage.toml` |
+| mirror_ratio (output_stage) | 3.96 to 4.04 | 4.0250 worst (ff_hot, gate held in s2), 4.0000 in s1; DRC clean, LVS matched (108 devices), 1125 fF of wiring, 17738 um2 | tt, ss_cold, ff_hot | mirror, `signoff/output_stage.toml` |
 
 Rows of the project's own configuration, from the same run:
 
 | row | limit | figure | corners | bench |
 |---|---|---|---|---|
-| wake_glitch | at most 20 nA | 0.52 nA, from ready (1.85 ms, iout 1.143 uA) until the step | tt | chain |
-| iout_ripple | at most 20 nA | missed: 62.89 nA (tt), 40.56 nA (ss_cold), 83.64 nA (ff_hot), dips of tens of ns at the start of s1 and at the s1 to s2 edge; open in `signoff/pending` with four attempts | tt, ss_cold, ff_hot | step |
-| rest_cycle_mean (printed) | | 1.149 uA (tt), 1.027 (ss_cold), 1.316 (ff_hot), against held values of 1.148, 1.026 and 1.314 uA | tt, ss_cold, ff_hot | step |
+| wake_glitch | at most 20 nA | 0.37 nA, from ready (1.85 ms, iout 1.146 uA) until the step | tt | chain |
+| iout_ripple | at most 20 nA | 6.33 nA (tt), 5.20 nA (ss_cold), 7.65 nA (ff_hot), every time point of the no-step run's last ten cycles | tt, ss_cold, ff_hot | step |
+| rest_cycle_mean (printed) | | 1.149 and 1.151 uA (tt), 1.027 (ss_cold), 1.318 and 1.319 (ff_hot), against held values of 1.148 and 1.150, 1.026, and 1.316 and 1.318 uA | tt, ss_cold, ff_hot | step |
 | comparator_decision, _mismatch, _high_supply | 0 | 0 decisions that differ from a 1 ns maximum-step run, at each corner, 10 samples at tt, and ss_cold at 1.98 V | tt, ss_cold, ff_hot | comparator |
 | comparator_reference, comparator_hold | 0 | 0 | tt, ss_cold, ff_hot | comparator |
 | powerdown_current_cold | at most 200 nA | 1.02 nA | ss_cold at 1.98 V | powerdown |
@@ -124,15 +121,14 @@ takes the hold's pass gate late in s1, so iout changes once a cycle when s1 ends
 hold's update. Every bench reads iout at the end of s2, where the stimulator sees the held value. With cal_en low the same sequence starts at the fourth edge, with the trim at its zero
 code.
 
-Note for testbenches: pd must stay high over the first clk_s rising edge. The cosimulated logic misses a reset
-that is already high at time zero and takes it at that edge instead.
+Note for testbenches: the logic's flops are reset while pd is high, so pd should start high, as at power-up.
 
 ## Layout of the repository
 
 | path | contents |
 |---|---|
 | cells/ | one SPICE file per block, and `canal.spice`, the top level that benches include |
-| rtl/control.sv | the control logic |
+| rtl/control.sv | the control logic, and `rtl/xspice.py`, which writes Yosys's netlist of it as XSPICE gates for the transistor benches |
 | rtl/model/ | the real-number model, one module per block, and `canal_model.sv` around control (`doc/model.md`) |
 | benches/ | ngspice testbenches of the sign-off configurations, `crossings.toml` for the crossings outside CI; `benches/model/` holds the model's block decks and Icarus testbenches, `benches/logic/` the logic's self-checking bench and reset test, and `benches/dev/` block characterisation benches |
 | flow/ | the stock OpenROAD flow of control: `run.sh`, its config.mk, SDC and per-corner slack report (`doc/flow.md`) |
@@ -158,19 +154,19 @@ everything failing is on the pending list.
   `build/flow/`). The routed layout is not committed.
 - One bench of the model at one corner: `signoff sim signoff/canal.toml model --corner tt` (about 1
   minute: the block simulations and the model at real clocks). The model's step against the transistors is
-  the step bench's: `signoff sim signoff/canal.toml step --corner tt` (about 12 minutes, three whole-macro
-  runs side by side).
+  the step bench's: `signoff sim signoff/canal.toml step --corner tt` (about 14 minutes, three whole-macro
+  runs side by side, of which the run without a step is the longest).
 - The datasheet: after `make signoff` (or with `SIGNOFF_RUNS=` naming another run's `build/signoff`),
   `make datasheet RUN="words naming the run"` redraws the plots and writes `doc/datasheet.md`. The plots need
   matplotlib (`requirements-doc.txt`), which CI does not install because it makes no plots.
 - The whole sign-off: `make signoff`, or `.ci/run`, which installs what it uses, runs the tests, builds the
-  logic for cosimulation and the layout, runs `signoff run` on each configuration and prints `signoff/pending`.
+  logic's XSPICE gates and the layout, runs `signoff run` on each configuration and prints `signoff/pending`.
 
 `make typical` and `make test` set themselves up on a fresh machine. They make a virtual environment in `build/venv` with the
 packages of `requirements.txt` (numpy and pytest, from PyPI) and put it first on the benches' path, and
-`make typical` also builds the logic for cosimulation and the layouts. Beyond those packages they need
-python3 with its venv module, and the tools that CI checks for (ngspice, Icarus Verilog, signoff, and
-klayout's Python in `$PYTHON_EXE` for the layouts). Both were run in clean clones of 1e3bb2b with an empty
+`make typical` also builds the logic's XSPICE gates and the layouts. Beyond those packages they need
+python3 with its venv module, and the tools that CI checks for (ngspice, Icarus Verilog, Yosys for the
+logic's gates, signoff, and klayout's Python in `$PYTHON_EXE` for the layouts). Both were run in clean clones of 1e3bb2b with an empty
 HOME and, first on the path, a python3 venv without numpy or pytest. `make test` set itself up and passed (206
 tests, 26 s). `make typical` set itself up, built the logic and the layouts, and ran the chain at typical in
 74.5 minutes, sharing the machine with a CI run: gain 2.331 nA/fF, rest 1.147 uA, supply 9.192 uA, ready at
@@ -178,21 +174,19 @@ tests, 26 s). `make typical` set itself up, built the logic and the layouts, and
 
 ## Run time
 
-The CI run of 1e3bb2b took 110.2 minutes on 8 cores of this machine: 106.6 minutes for the spec check of
-`canal`, 3.1 minutes for its four faults (run beside it), and under a minute for the tests, the builds and the
-other two configurations. A `make typical` run shared the machine for its first 74 minutes. The 33
-calibration runs filled the cores for the first 30 minutes; the step bench's nine whole-macro runs and the
-chain run then ran side by side, with the comparator, stability and model benches beside them, and the chain
-run ended last, about 79 minutes after it started, against its 90-minute time-out. That is far above the 40 minutes that the project
-aims at, and close to CI's 120.
+The CI run of f946179 took 35.6 minutes on 8 cores of this machine: 33.7 minutes for the spec check of
+`canal`, 1.5 minutes for its four faults, and under a minute for the tests, the builds and the other two
+configurations. The 33 calibration runs filled the cores for the first 9 minutes. The step bench's nine
+whole-macro runs and the chain run then started together, beside the comparator, stability and model benches.
+The six step runs ended about 13 minutes later, the three runs without a step about 20, and the chain run,
+the longest single run, after 24 minutes, 33 minutes into the check.
 
-Two things set it. This machine ran the same deck about 1.75 times slower than the one of the CI run of
-fe7e80c (28.6 minutes), by an estimate: the first 1.5 ms of the step deck of 959df84 took 136 s alone here, against about 78 s
-if the 12.4 minutes of a whole run there had been spread evenly over its 14.22 ms; the wake-up's denser
-time points make this a rough figure. And the extracted output stage made every whole-macro run that holds it take about twice the
-Newton iterations of its schematic, until the shields of 1e3bb2b between the pass path and the hold's plates
-brought that back to about 1.1 times (`doc/failures/ci-run-time.md`). The CI run of 1d0a571, on the layout
-before those shields, took 104 minutes in the CI run on record for it. ngspice keeps trtol at 1 in
-every deck with the cosimulated logic, because a looser one made the logic report time reversals. Earlier CI
-runs took 59.0 (2637600) and 65.8 minutes (782d334), when the model bench made its own transistor step runs
-and the fault reran them.
+Two changes brought it down from the 110.2 minutes of the CI run of 1e3bb2b (`doc/failures/ci-run-time.md`).
+The control logic is simulated as ngspice's own XSPICE gates, synthesised from `rtl/control.sv` by Yosys,
+which can abandon a rejected time step where d_cosim could not. With them the step bench's two step runs take
+ngspice's usual trtol of 7 in place of the 1 that it keeps for XSPICE decks, about a third of the time points,
+and read their held gain within 0.2 % of trtol 1. The run without a step keeps trtol 1, because iout's ripple
+needs every edge resolved, and so do the chain and calibration decks, because a coarser step there changed a
+comparator decision of the SAR. This machine is also faster than the one of the CI run of 1e3bb2b: the first
+1.5 ms of the same step deck took 102 s alone here (53 786 Newton iterations), against about 134 s there, an
+estimate from that run's iteration counts and its 2.5 ms per iteration.

@@ -83,7 +83,7 @@ rst_hp   ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾�
 ```
 
 The times below come from the model at scaled clocks with its default parameters, no offset and pd falling
-at 70 us, around the same control logic that the transistor benches cosimulate. They were printed by
+at 70 us, around the same control logic (`rtl/control.sv`) that the transistor benches run as XSPICE gates. They were printed by
 `iverilog -g2012 -o wakeup.vvp rtl/control.sv rtl/model/*.sv benches/model/model_clocks.sv
 benches/model/wakeup_tb.sv && vvp -n wakeup.vvp`, which CI does not run. The whole-chain transistor run of the
 CI run named under Specification gives ready at 1.85 ms from time zero, 1.78 ms after pd falls, the same
@@ -119,19 +119,19 @@ switched charge moves the pass gate, and it takes the pass gate again late in s1
 clock_gen's schematic in a development deck)
 and until s1 ends. iout therefore changes once a cycle, half a cycle after the hold's update, and holds
 through the update. In power-down the refresh switch is closed, so the pass gate's pull-up also turns the
-mirror off. The plot shows iout over one sensor cycle at rest in the step bench's run without a step at tt,
-against its held value (the mean over the 20 us before 1 us ahead of the next clk_s rising edge, where every
-bench reads iout), before the mirror's gate was held and after.
+mirror off. A 0.5 pF capacitor from iout to vss takes the charge that the sensor edges couple into iout's
+wiring, and delays iout's update by about 20 ns into the stimulator's diode.
+
+The plot shows iout over one sensor cycle at rest in the step bench's run without a step at tt, against its
+held value (the mean over the 20 us before 1 us ahead of the next clk_s rising edge, where every bench reads
+iout). The left panel is a run of the same bench with the output stage of 1e3bb2b, before the iout filter and
+the shorter iout line, made by `signoff sim signoff/canal.toml step --corner tt` on that stage with the logic
+as XSPICE gates; it reads 62.79 nA. The right panel is the CI run's.
 
 ![iout over one sensor cycle at rest](iout-ripple.png)
 
-iout_ripple is not met. In the step bench on the extracted output stage, iout stays within a few nA of its
-held value through the cycle except for dips of tens of ns at the start of s1 and at the s1 to s2 edge:
--62.9 nA at tt, -40.6 nA at ss_cold and -83.6 nA at ff_hot, against 20 nA. Integrated over the microsecond
-after each edge of the last cycle (the same runs' waveforms, integrated once outside the benches), the
-departure from the held value carries 0.4 to 3.2 fC, against about
-100 pC that iout carries over a sensor cycle at rest. The row stays on the list of open items, with its
-attempts.
+iout_ripple is met at every corner: 6.33 nA at tt, 5.20 nA at ss_cold and 7.65 nA at ff_hot, against 20 nA,
+with the extracted output stage. The cycle's mean sits 1 to 2 nA above the held value (rest_cycle_mean_ua).
 
 ## Response
 

@@ -2,7 +2,7 @@
 
 The model in `rtl/model/` is one SystemVerilog module per block, each written as the block's charge
 equation and updated on the phase edge where the block's switches open. It runs around the same
-`rtl/control.sv` that the transistor benches cosimulate, in Icarus Verilog, at real clocks (10 kHz, 1 kHz,
+`rtl/control.sv` that the transistor benches run synthesised into XSPICE gates. It runs in Icarus Verilog, at real clocks (10 kHz, 1 kHz,
 40 Hz) and at the scaled ones (10 kHz, 10 kHz, 400 Hz). Voltages are taken from vcm, charges in fF V.
 
 | module | update | equation |
