@@ -10,9 +10,9 @@ read by a fresh reviewer. Rows 15 to 22 come from that review. Rows 20 and 21 we
 real-number model and the logic's reset test before they were built. Rows 23 to 28 come from a reading of the
 model and logic landing (a CI run on a clean clone of cfdd7c3, its step and calibration waveforms, and a
 profiled rerun of a step deck), and rows 26 to 28 from a fresh reviewer's reading of the revised plan. Each row gives the failing case, how much
-it matters, what was changed, and the testbench or run that now covers it. Rows 23 and 25 to 28 were run in
-the CI run of 1e3bb2b: iout_ripple (row 23) is still missed there and open, and the others are met, the
-Miller fault of row 28 caught (phase_margin 51.31 deg at tt). Row 24's CI time is still above 40 minutes.
+it matters, what was changed, and the testbench or run that now covers it. Rows 23 to 28 were run in
+the CI run of f946179: every row is met, iout_ripple (row 23) at 5.2 to 7.7 nA, the Miller fault of row 28
+is caught (phase_margin 51.31 deg at tt), and the run took 35.6 minutes (row 24).
 
 .. list-table::
    :header-rows: 1
@@ -201,7 +201,9 @@ Miller fault of row 28 caught (phase_margin 51.31 deg at tt). Row 24's CI time i
        intended amplitude
      - The output mirror's gate is held on its own capacitor across both edges (rows 26 and 27). iout is
        read at the end of s2, where the stimulator sees the held value, and the project row iout_ripple
-       bounds every time point of a cycle against it.
+       bounds every time point of a cycle against it. On the extracted stage the edges still kicked iout
+       through its wiring (62.9 to 83.6 nA), so its line is shorter and 0.5 pF to vss filters it
+       (doc/failures/iout-edge-kick.md).
      - step (iout_ripple, the no-step run's last ten cycles, every corner; rest_cycle_mean_ua printed
        beside rest_ua)
    * - 24
@@ -210,7 +212,8 @@ Miller fault of row 28 caught (phase_margin 51.31 deg at tt). Row 24's CI time i
      - CI above the 40-minute bar
      - The locked limits read model_agreement from the step bench (step.error_pct), which runs the model's
        step beside its transistor runs. The model bench keeps the real-clock response and runs no
-       transistor step.
+       transistor step. The logic runs as XSPICE gates synthesised from its RTL, so the step runs can take
+       trtol 7 (doc/failures/ci-run-time.md).
      - CI time written in the README
    * - 25
      - Calibration, ss_cold sample 4 of cfdd7c3: the gain-stage offset rang by 3.5 uV peak to peak over

@@ -166,11 +166,11 @@ everything failing is on the pending list.
 packages of `requirements.txt` (numpy and pytest, from PyPI) and put it first on the benches' path, and
 `make typical` also builds the logic's XSPICE gates and the layouts. Beyond those packages they need
 python3 with its venv module, and the tools that CI checks for (ngspice, Icarus Verilog, Yosys for the
-logic's gates, signoff, and klayout's Python in `$PYTHON_EXE` for the layouts). Both were run in clean clones of 1e3bb2b with an empty
-HOME and, first on the path, a python3 venv without numpy or pytest. `make test` set itself up and passed (206
-tests, 26 s). `make typical` set itself up, built the logic and the layouts, and ran the chain at typical in
-74.5 minutes, sharing the machine with a CI run: gain 2.331 nA/fF, rest 1.147 uA, supply 9.192 uA, ready at
-1.85 ms, wake_glitch 0.518 nA, all four rows met.
+logic's gates, signoff, and klayout's Python in `$PYTHON_EXE` for the layouts). Both were run in clean clones of 236cd51 with an empty
+HOME and, first on the path, a python3 venv without numpy or pytest. `make test` set itself up and passed (212
+tests, 12 s). `make typical` set itself up, built the logic's gates and the layouts, and ran the chain at
+typical in 17.6 minutes on an idle machine: gain 2.331 nA/fF, rest 1.147 uA, supply 9.187 uA, ready at 1.85 ms,
+wake_glitch 0.368 nA, all four rows met.
 
 ## Run time
 

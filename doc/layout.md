@@ -223,13 +223,17 @@ The layout now keeps these nets apart:
   the top of the block, with a vss track between that line and the pc track. No track of g lies under the pass
   device's gates, and g has no spine line below the mirror.
 
-Each remaining coupling is a handful of crossings of about 0.05 fF each.
+Each remaining coupling is a handful of crossings of about 0.05 fF each. Together they still kicked iout by
+up to 62 nA for about 4 ns at each s1 edge in the CI run of 1e3bb2b, through iout's own line and through vbm.
+That line is now shorter (iout to vbm fell from 4.9 to 0.36 fF) and xcio, 0.5 pF from iout to vss, takes the
+rest, so that iout_ripple reads 5.2 to 7.7 nA in the CI run of f946179 (`doc/failures/iout-edge-kick.md`). The
+figures below are from the extraction of f946179.
 
 | net | to | first layout (fF) | now (fF) | limit (fF) |
 |---|---|---|---|---|
 | iout | cd_b | 5.46 | 0.00 | 0.2 |
 | iout | pc | 2.91 | 0.15 | 0.2 |
-| iout | n | 1.90 | 0.14 | 0.2 |
+| iout | n | 1.90 | 0.09 | 0.2 |
 | iout | any other switched net or clock | 0.08 | 0.05 | 0.2 |
 | vbm | vbc | 9.65 | 0.24 | 0.3 |
 | vbm | p | 3.75 | 0.25 | 0.3 |
@@ -285,14 +289,14 @@ reads xr from the voltage that 250 nA into n gives, so the ratio does not depend
 
 | figure | value | run |
 |---|---|---|
-| DRC, KLayout deck and Magic | no violation | `signoff run signoff/output_stage.toml` on 1e3bb2b |
-| LVS | 107 devices and 15 ports match | same run |
-| wiring (output_stage.wiring_fF) | 1133.2 fF | same run |
+| DRC, KLayout deck and Magic | no violation | `signoff run signoff/output_stage.toml` in the CI run of f946179 |
+| LVS | 108 devices and 15 ports match | same run |
+| wiring (output_stage.wiring_fF) | 1125.5 fF | same run |
 | area (bounding box) | 17738 um² | same run |
 | mirror ratio in s1 | 4.0000 (tt), 3.9999 (ss_cold), 4.0001 (ff_hot) | same run, bench mirror |
-| mirror ratio in s2, row mirror_ratio 3.96 to 4.04 | 4.0149 (tt), 4.0092 (ss_cold), 4.0249 (ff_hot) | same run |
-| mirror ratio on the schematic, s1 and s2 | 3.9999 and 4.0072 (tt), 4.0550 and 4.0562 (ss_cold), 3.9548 and 3.9742 (ff_hot) | `signoff sim signoff/output_stage.toml mirror --schematic` |
-| n in the last s1, tt | 0.343 V extracted, 0.303 V on the schematic | same benches |
+| mirror ratio in s2, row mirror_ratio 3.96 to 4.04 | 4.0149 (tt), 4.0092 (ss_cold), 4.0250 (ff_hot) | same run |
+| mirror ratio on the schematic, s1 and s2 | 3.9999 and 4.0072 (tt), 4.0550 and 4.0562 (ss_cold), 3.9548 and 3.9742 (ff_hot) | `signoff sim signoff/output_stage.toml mirror --schematic`, before xcio |
+| n in the last s1, tt | 0.343 V extracted, 0.303 V on the schematic | same benches, before xcio |
 | xr at tt | 1.2081 MOhm as 24 segments of 49.625 um, 1.1859 MOhm as a single 1191 um device, so xr is now 24 segments of 48.7 um in the schematic and the layout alike | ngspice on the kit's model |
 
 In s2 the ratio carries the 2.2 mV step of n and the kick that the opening refresh leaves on g.
