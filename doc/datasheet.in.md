@@ -120,7 +120,8 @@ clock_gen's schematic in a development deck)
 and until s1 ends. iout therefore changes once a cycle, half a cycle after the hold's update, and holds
 through the update. In power-down the refresh switch is closed, so the pass gate's pull-up also turns the
 mirror off. A 0.5 pF capacitor from iout to vss takes the charge that the sensor edges couple into iout's
-wiring, and delays iout's update by about 20 ns into the stimulator's diode.
+wiring. Into the stimulator's diode it delays iout's update by about 20 ns, an estimate from 0.55 pF and the
+diode's 1/gm of about 40 kOhm.
 
 The plot shows iout over one sensor cycle at rest in the step bench's run without a step at tt, against its
 held value (the mean over the 20 us before 1 us ahead of the next clk_s rising edge, where every bench reads
