@@ -348,7 +348,7 @@ def main(path):
     # OUTPUT FILTER CAPACITOR
     # xcio fills the corner above the array, left of the spine. Its plates land on the lines of
     # iout and vss, the first two, so that neither landing crosses another net's line. They land
-    # at the heights of the top two rows, where the channels' tracks of vss do not reach.
+    # at the heights of the top two rows, where no met2 track runs.
     co = plate(draw, grid(spine_x - 3.0 - FILTER_CAP), grid(block_top - FILTER_CAP - 1.0), FILTER_CAP, "r", "r")
     top_y, bottom_y = level(bands, 8), level(bands, 7)
     assert co[1] + 0.6 < bottom_y < top_y < co[3] - 0.6
