@@ -181,6 +181,12 @@ whole-macro runs and the chain run then started together, beside the comparator,
 The six step runs ended about 13 minutes later, the three runs without a step about 20, and the chain run,
 the longest single run, after 24 minutes, 33 minutes into the check.
 
+A second clean-clone run, of 8619694 (documentation, a plot option and a configuration comment after f946179),
+took 50.1 minutes, with the same spec table and verdicts. The machine itself was slower then: right after it,
+a single run of the first 1.5 ms of the step deck at tt took 143 s, against 86 s earlier the same evening, with
+the same 50 881 Newton iterations. The 40 minutes therefore hold on this machine at the speed of the first run
+and not at that of the second.
+
 Two changes brought it down from the 110.2 minutes of the CI run of 1e3bb2b (`doc/failures/ci-run-time.md`).
 The control logic is simulated as ngspice's own XSPICE gates, synthesised from `rtl/control.sv` by Yosys,
 which can abandon a rejected time step where d_cosim could not. With them the step bench's two step runs take
