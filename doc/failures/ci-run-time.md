@@ -133,3 +133,8 @@ the gear rule and 63.1 nA at a 20 ns maximum step, but 14.5 nA at `xtrtol=7`, wh
 gain_untrimmed 2.326 and 2.327 nA/fF (2.329 and 2.33 in 1e3bb2b's CI run), error_pct 0.184 % and iout_ripple
 62.79 nA (62.89), before the output filter of `doc/failures/iout-edge-kick.md`. The step runs at `xtrtol=7` took
 4.4 to 5.5 minutes each with other runs on the machine, and the no-step run about 14.
+
+The CI run of f946179 on a clean clone then took 35.6 minutes on 8 cores (spec check 33.7 minutes) and ended
+SIGNOFF PASS for all three configurations. A second one, of 8619694, took 50.1 minutes with the same spec table,
+while the machine ran the 1.5 ms cut in 143 s instead of 86 s with the same Newton iterations. The chain run,
+at trtol 1, is now the longest single run (24 minutes in the first of those CI runs).
