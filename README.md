@@ -187,12 +187,12 @@ a single run of the first 1.5 ms of the step deck at tt took 143 s, against 86 s
 the same 50 881 Newton iterations. The 40 minutes therefore hold on this machine at the speed of the first run
 and not at that of the second.
 
-Two changes brought it down from the 110.2 minutes of the CI run of 1e3bb2b (`doc/failures/ci-run-time.md`).
-The control logic is simulated as ngspice's own XSPICE gates, synthesised from `rtl/control.sv` by Yosys,
-which can abandon a rejected time step where d_cosim could not. With them the step bench's two step runs take
-ngspice's usual trtol of 7 in place of the 1 that it keeps for XSPICE decks, about a third of the time points,
-and read their held gain within 0.2 % of trtol 1. The run without a step keeps trtol 1, because iout's ripple
-needs every edge resolved, and so do the chain and calibration decks, because a coarser step there changed a
-comparator decision of the SAR. This machine is also faster than the one of the CI run of 1e3bb2b: the first
-1.5 ms of the same step deck took 102 s alone here (53 786 Newton iterations), against about 134 s there, an
-estimate from that run's iteration counts and its 2.5 ms per iteration.
+Against the 110.2 minutes of the CI run of 1e3bb2b (`doc/failures/ci-run-time.md`), the step runs do most of
+the saving. The control logic is simulated as ngspice's own XSPICE gates, synthesised from `rtl/control.sv` by
+Yosys, which can abandon a rejected time step where d_cosim could not. With them the step bench's two step runs
+take ngspice's usual trtol of 7 in place of the 1 that it keeps for XSPICE decks, about a third of the time
+points, and read their held gain within 0.2 % of trtol 1. The run without a step keeps trtol 1, because iout's
+ripple needs every edge resolved, and so do the chain and calibration decks, because a coarser step there
+changed a comparator decision of the SAR. The machine also ran faster that evening than in the run of 1e3bb2b:
+the first 1.5 ms of 1e3bb2b's step deck took 102 s alone (53 786 Newton iterations), against about 134 s
+there, an estimate from that run's iteration counts and its 2.5 ms per iteration.
