@@ -63,9 +63,9 @@ xcc   p n sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
 
 * OUTPUT FILTER
 * iout's wiring couples to the pass path by a few tens of aF, and at every s1 and s2 edge the
-* extracted stage kicked the stimulator's diode by up to 84 nA for about 4 ns (ff_hot). 0.5 pF to vss
-* takes that charge at well under a millivolt, and with the diode's 1/gm of about 40 kOhm it
-* delays iout's update by about 20 ns.
+* extracted stage kicked the stimulator's diode for about 4 ns, by 84 nA at ff_hot with the longer
+* iout line of 1e3bb2b. 0.5 pF to vss takes that charge at well under a millivolt, and with the
+* diode's 1/gm of about 40 kOhm it delays iout's update by about 20 ns.
 xcio  iout vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 * CASCODE BIAS
