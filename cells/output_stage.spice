@@ -9,32 +9,32 @@ xota p x vcm ib pd pdb vdd vss ota ktail=2 ksrc=2 win=1 lin=16
 * PASS DEVICE, CASCODE AND RESISTOR
 xmp   pc p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpc  n vbc pc vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* R is 1.19 MOhm, for equal margins to the untrimmed gain limits at ss_cold and ff_hot. It is
-* drawn as 24 matched segments, and each segment's contact heads count, so the schematic has them too.
-xr1   n r1 vss sky130_fd_pr__res_high_po w=0.35 l=48.7
-xr2   r1 r2 vss sky130_fd_pr__res_high_po w=0.35 l=48.7
-xr3   r2 r3 vss sky130_fd_pr__res_high_po w=0.35 l=48.7
-xr4   r3 r4 vss sky130_fd_pr__res_high_po w=0.35 l=48.7
-xr5   r4 r5 vss sky130_fd_pr__res_high_po w=0.35 l=48.7
-xr6   r5 r6 vss sky130_fd_pr__res_high_po w=0.35 l=48.7
-xr7   r6 r7 vss sky130_fd_pr__res_high_po w=0.35 l=48.7
-xr8   r7 r8 vss sky130_fd_pr__res_high_po w=0.35 l=48.7
-xr9   r8 r9 vss sky130_fd_pr__res_high_po w=0.35 l=48.7
-xr10  r9 r10 vss sky130_fd_pr__res_high_po w=0.35 l=48.7
-xr11  r10 r11 vss sky130_fd_pr__res_high_po w=0.35 l=48.7
-xr12  r11 r12 vss sky130_fd_pr__res_high_po w=0.35 l=48.7
-xr13  r12 r13 vss sky130_fd_pr__res_high_po w=0.35 l=48.7
-xr14  r13 r14 vss sky130_fd_pr__res_high_po w=0.35 l=48.7
-xr15  r14 r15 vss sky130_fd_pr__res_high_po w=0.35 l=48.7
-xr16  r15 r16 vss sky130_fd_pr__res_high_po w=0.35 l=48.7
-xr17  r16 r17 vss sky130_fd_pr__res_high_po w=0.35 l=48.7
-xr18  r17 r18 vss sky130_fd_pr__res_high_po w=0.35 l=48.7
-xr19  r18 r19 vss sky130_fd_pr__res_high_po w=0.35 l=48.7
-xr20  r19 r20 vss sky130_fd_pr__res_high_po w=0.35 l=48.7
-xr21  r20 r21 vss sky130_fd_pr__res_high_po w=0.35 l=48.7
-xr22  r21 r22 vss sky130_fd_pr__res_high_po w=0.35 l=48.7
-xr23  r22 r23 vss sky130_fd_pr__res_high_po w=0.35 l=48.7
-xr24  r23 vss vss sky130_fd_pr__res_high_po w=0.35 l=48.7
+* R is 1.15 MOhm, which centres the untrimmed gain between its ends, ss at 70 C and 1.62 V with passives
+* high and ff at 0 C and 1.98 V with them low. Its 24 segments' contact heads count, so the schematic has them.
+xr1   n r1 vss sky130_fd_pr__res_high_po w=0.35 l=47.4
+xr2   r1 r2 vss sky130_fd_pr__res_high_po w=0.35 l=47.4
+xr3   r2 r3 vss sky130_fd_pr__res_high_po w=0.35 l=47.4
+xr4   r3 r4 vss sky130_fd_pr__res_high_po w=0.35 l=47.4
+xr5   r4 r5 vss sky130_fd_pr__res_high_po w=0.35 l=47.4
+xr6   r5 r6 vss sky130_fd_pr__res_high_po w=0.35 l=47.4
+xr7   r6 r7 vss sky130_fd_pr__res_high_po w=0.35 l=47.4
+xr8   r7 r8 vss sky130_fd_pr__res_high_po w=0.35 l=47.4
+xr9   r8 r9 vss sky130_fd_pr__res_high_po w=0.35 l=47.4
+xr10  r9 r10 vss sky130_fd_pr__res_high_po w=0.35 l=47.4
+xr11  r10 r11 vss sky130_fd_pr__res_high_po w=0.35 l=47.4
+xr12  r11 r12 vss sky130_fd_pr__res_high_po w=0.35 l=47.4
+xr13  r12 r13 vss sky130_fd_pr__res_high_po w=0.35 l=47.4
+xr14  r13 r14 vss sky130_fd_pr__res_high_po w=0.35 l=47.4
+xr15  r14 r15 vss sky130_fd_pr__res_high_po w=0.35 l=47.4
+xr16  r15 r16 vss sky130_fd_pr__res_high_po w=0.35 l=47.4
+xr17  r16 r17 vss sky130_fd_pr__res_high_po w=0.35 l=47.4
+xr18  r17 r18 vss sky130_fd_pr__res_high_po w=0.35 l=47.4
+xr19  r18 r19 vss sky130_fd_pr__res_high_po w=0.35 l=47.4
+xr20  r19 r20 vss sky130_fd_pr__res_high_po w=0.35 l=47.4
+xr21  r20 r21 vss sky130_fd_pr__res_high_po w=0.35 l=47.4
+xr22  r21 r22 vss sky130_fd_pr__res_high_po w=0.35 l=47.4
+xr23  r22 r23 vss sky130_fd_pr__res_high_po w=0.35 l=47.4
+xr24  r23 vss vss sky130_fd_pr__res_high_po w=0.35 l=47.4
 
 * OUTPUT MIRROR X4
 * The mirror's gate g is held on its own capacitor across both sensor edges, which move p,

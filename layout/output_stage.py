@@ -259,7 +259,7 @@ def draw_resistor(draw, x0, y0, segments, length, dummies=True):
     return ends, right
 
 
-MAIN_RESISTOR = (24, 48.7)  # xr1 to xr24
+MAIN_RESISTOR = (24, 47.4)  # xr1 to xr24
 
 # CHANNEL BELOW THE ARRAY AND THE RESISTOR
 # Buses in met1 from the top. x is last, below a vss shield, so that no track crosses it. The second

@@ -133,7 +133,7 @@ cascode bias, the sample and update switches and the power-down devices. `make l
 
 The cell's bounding box is 17738 um², about 203 by 87 um. From left to right it holds:
 
-- xr, 24 segments of res_high_po, 0.35 by 48.7 um, joined in li at alternate ends so that both ends are at the
+- xr, 24 segments of res_high_po, 0.35 by 47.4 um, joined in li at alternate ends so that both ends are at the
   bottom, with a dummy segment on each side.
 - The hold array, 8 by 6 sites of 7.76 um units on a pitch of 10.04 by 9.75 um, the outer ring being dummies.
 - The spine, a met1 line for each net, and nine rows of fingers. The OTA (win = 1, lin = 16, ktail = 2, ksrc = 2)
@@ -297,7 +297,7 @@ reads xr from the voltage that 250 nA into n gives, so the ratio does not depend
 | mirror ratio in s2, row mirror_ratio 3.96 to 4.04 | 4.0149 (tt), 4.0092 (ss_cold), 4.0250 (ff_hot) | same run |
 | mirror ratio on the schematic, s1 and s2 | 3.9999 and 4.0072 (tt), 4.0550 and 4.0562 (ss_cold), 3.9548 and 3.9742 (ff_hot) | `signoff sim signoff/output_stage.toml mirror --schematic`, before xcio |
 | n in the last s1, tt | 0.343 V extracted, 0.303 V on the schematic | same benches, before xcio |
-| xr at tt | 1.2081 MOhm as 24 segments of 49.625 um, 1.1859 MOhm as a single 1191 um device, so xr is now 24 segments of 48.7 um in the schematic and the layout alike | ngspice on the kit's model |
+| xr at tt, 27 C | 1.1550 MOhm as 24 segments of 47.4 um, each with its contact heads, in the schematic and the layout alike | ngspice on the kit's model, one segment |
 
 In s2 the ratio carries the 2.2 mV step of n and the kick that the opening refresh leaves on g.
 
