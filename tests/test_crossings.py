@@ -71,7 +71,8 @@ def test_judge_printed_nan_and_empty():
 def test_config_adds_its_own_corners():
     config = read_config("benches/crossings.toml")
     names = [corner["name"] for corner in config["own_corners"]]
-    assert len(names) == 6 and "tt" not in names and "ss_cold" not in names
+    assert len(names) == 8 and "tt" not in names and "ss_cold" not in names
+    assert {"ss_hot_lv", "ff_cold_hv"} <= set(names)
     assert {"ota_ac", "chain", "step", "calibration"} <= {bench["name"] for bench in config["bench"]}
     assert any(row["name"] == "bias_startup" for row in config["spec"])
 
