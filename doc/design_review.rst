@@ -247,3 +247,9 @@ is caught (phase_margin 51.31 deg at tt), and the run took 35.6 minutes (row 24)
      - The Miller fault patches layout/output_stage.py and cells/output_stage.spice alike, with
        build = "make layout", and every bench that holds the output stage simulates its extraction.
      - the fault check (phase_margin)
+   * - 29
+     - Step bench, ss, 70 C, 1.62 V, passives high: gain 1.852 nA/fF, limit 1.875. R was centred on
+       ss_cold and ff_hot.
+     - gain_untrimmed missed
+     - R 1.19 to 1.15 MOhm, centred on both extremes
+     - step at ss_hot_lv and ff_cold_hv (make crossings)

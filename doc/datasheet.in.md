@@ -37,7 +37,7 @@ generator and synthesised control logic.
 | cal_en | input | calibrate at wake-up when high, else the trim stays at its zero code |
 | plate_p, plate_n | output | sensor plate drives, switched between vss and vref |
 | com | input | sensor common plate, the charge amplifier's virtual ground |
-| iout | output | reference current into the stimulator's diode-connected input, 0 to 2 uA |
+| iout | output | reference current into the stimulator's diode-connected input, 0 to 2 uA at tt (1 uA at rest plus 2.5 nA per fF), up to 2.57 uA at ff_hot after +400 fF, and up to 4.79 uA for about 65 us during wake-up before ready (ff_hot; step bench, CI run of d39b6f8) |
 | ready | output | high once wake-up and calibration are done |
 
 ## Operating conditions
@@ -125,13 +125,11 @@ diode's 1/gm of about 40 kOhm.
 
 The plot shows iout over one sensor cycle at rest in the step bench's run without a step at tt, against its
 held value (the mean over the 20 us before 1 us ahead of the next clk_s rising edge, where every bench reads
-iout). The left panel is a run of the same bench with the output stage of 1e3bb2b, before the iout filter and
-the shorter iout line, made by `signoff sim signoff/canal.toml step --corner tt` on that stage with the logic
-as XSPICE gates; it reads 62.79 nA. The right panel is the CI run's.
+iout).
 
 ![iout over one sensor cycle at rest](iout-ripple.png)
 
-iout_ripple is met at every corner: 6.33 nA at tt, 5.20 nA at ss_cold and 7.65 nA at ff_hot, against 20 nA,
+iout_ripple is met at every corner: 6.52 nA at tt, 5.29 nA at ss_cold and 7.76 nA at ff_hot, against 20 nA,
 with the extracted output stage. The cycle's mean sits 1 to 2 nA above the held value (rest_cycle_mean_ua).
 
 ## Response

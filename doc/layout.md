@@ -226,8 +226,9 @@ The layout now keeps these nets apart:
 Each remaining coupling is a handful of crossings of about 0.05 fF each. Together they still kicked iout by
 up to 62 nA for about 4 ns at each s1 edge in the CI run of 1e3bb2b, through iout's own line and through vbm.
 That line is now shorter (iout to vbm fell from 4.9 to 0.36 fF) and xcio, 0.5 pF from iout to vss, takes the
-rest, so that iout_ripple reads 5.2 to 7.7 nA in the CI run of f946179 (`doc/failures/iout-edge-kick.md`). The
-figures below are from the extraction of f946179.
+rest, so that iout_ripple reads 5.3 to 7.8 nA in the CI run of d39b6f8 (`doc/failures/iout-edge-kick.md`). The
+figures below are from the extraction of d39b6f8. Its couplings between named nets equal those of f946179,
+before xr was shortened, to the last printed digit.
 
 | net | to | first layout (fF) | now (fF) | limit (fF) |
 |---|---|---|---|---|
@@ -289,7 +290,7 @@ reads xr from the voltage that 250 nA into n gives, so the ratio does not depend
 
 | figure | value | run |
 |---|---|---|
-| DRC, KLayout deck and Magic | no violation | `signoff run signoff/output_stage.toml` in the CI run of f946179 |
+| DRC, KLayout deck and Magic | no violation | `signoff run signoff/output_stage.toml` in the CI run of d39b6f8 |
 | LVS | 108 devices and 15 ports match | same run |
 | wiring (output_stage.wiring_fF) | 1125.5 fF | same run |
 | area (bounding box) | 17738 um² | same run |
