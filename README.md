@@ -102,13 +102,13 @@ against the off-chip sensor. Both are listed in `signoff/pending`.
 | cal_en | input | calibrate at wake-up when high, else trim stays at its zero code |
 | plate_p, plate_n | output | sensor plate drives, switched between vss and vref |
 | com | input | sensor common plate, the charge amplifier's virtual ground |
-| iout | output | reference current into the stimulator, 0 to 2 uA at tt (1 uA at rest plus 2.5 nA per fF), up to 2.57 uA at ff_hot after +400 fF, and up to 4.79 uA for about 65 us during wake-up before ready (ff_hot; step bench, CI run of d39b6f8) |
+| iout | output | reference current into the stimulator, 0 to 2 uA at tt (1 uA at rest plus 2.5 nA per fF), up to 2.57 uA at ff_hot after +400 fF, and up to 4.6 uA for about 70 us during wake-up before ready (ff_hot; step bench of the CI run of d39b6f8, extracted core and output stage) |
 | ready | output | high when wake-up and calibration are done |
 
 ## Operation
 
 After pd falls the bias and OTAs settle for four sensor cycles while the hold follows the high-pass stage in
-reset, so iout sits at its rest. With cal_en high the SAR then tries bits 5 to 0, two sensor cycles each, with
+reset. iout reaches its rest within 0.3 ms and rises well above it before that (the iout pin above). With cal_en high the SAR then tries bits 5 to 0, two sensor cycles each, with
 the plates static and the trim drivers running. A half-unit capacitor driven in antiphase during the search
 makes it round to the nearest code. The comparator strobes only during the search, for 35 to 55 ns
 about 0.6 us after clk_s rises, and the logic takes its decision at the strobe's falling edge.

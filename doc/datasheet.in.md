@@ -37,7 +37,7 @@ generator and synthesised control logic.
 | cal_en | input | calibrate at wake-up when high, else the trim stays at its zero code |
 | plate_p, plate_n | output | sensor plate drives, switched between vss and vref |
 | com | input | sensor common plate, the charge amplifier's virtual ground |
-| iout | output | reference current into the stimulator's diode-connected input, 0 to 2 uA at tt (1 uA at rest plus 2.5 nA per fF), up to 2.57 uA at ff_hot after +400 fF, and up to 4.79 uA for about 65 us during wake-up before ready (ff_hot; step bench, CI run of d39b6f8) |
+| iout | output | reference current into the stimulator's diode-connected input, 0 to 2 uA at tt (1 uA at rest plus 2.5 nA per fF), up to 2.57 uA at ff_hot after +400 fF, and up to 4.6 uA for about 70 us during wake-up before ready (ff_hot; step bench of the CI run of d39b6f8, extracted core and output stage) |
 | ready | output | high once wake-up and calibration are done |
 
 ## Operating conditions
@@ -62,7 +62,10 @@ falling edge.
 
 iout is off (zero) in power-down. After pd falls, or after the supply comes up with pd low, it stays off
 until the output mirror's first refresh, 3.6 to 5.1 us into the first s1, and from then on it follows the
-hold, at its rest while the high-pass is in reset (see Output).
+hold. It reaches its rest about 0.29 ms after pd falls at tt and ss_cold and 0.19 ms at ff_hot, and before
+that it rises to 1.83 uA at tt, 2.50 uA at ss_cold and 4.6 uA at ff_hot (the step bench's run without a step in
+the CI run of d39b6f8, extracted core and output stage). A stimulator should therefore take its reference
+only once ready is high.
 
 Excitation is armed at the clk_s rising edge of the last decision and starts at the falling edge after it, so
 the first transfer moves both plates. Two rising edges later the low-pass is released and ready rises. The

@@ -227,7 +227,7 @@ Each remaining coupling is a handful of crossings of about 0.05 fF each. Togethe
 up to 62 nA for about 4 ns at each s1 edge in the CI run of 1e3bb2b, through iout's own line and through vbm.
 That line is now shorter (iout to vbm fell from 4.9 to 0.36 fF) and xcio, 0.5 pF from iout to vss, takes the
 rest, so that iout_ripple reads 5.3 to 7.8 nA in the CI run of d39b6f8 (`doc/failures/iout-edge-kick.md`). The
-figures below are from the extraction of d39b6f8. Its couplings between named nets equal those of f946179,
+figures below are from the extraction of d39b6f8 by `signoff extract`. Its couplings between named nets equal those of f946179,
 before xr was shortened, to the last printed digit.
 
 | net | to | first layout (fF) | now (fF) | limit (fF) |
